@@ -7,7 +7,7 @@
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * tail source, 10 x the bias diode (200 uA), VDS near 0.2 V at ss_cold
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 m=10
+xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=10 ad=27.0 as=31.3 pd=196 ps=232
 
 * tail switches, sel1 and sel2 overlap in the gaps
 xmsel1 src1 sel1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -32,8 +32,8 @@ xmpcp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20
 * every uA of error in it moves the second stage by 5 uA a side.
 xmlfn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 xmlfp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
-xmlcn loadn cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18 m=4
-xmlcp loadp cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18 m=4
+xmlcn loadn cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
+xmlcp loadp cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
 
 * fixed load bias, 20 uA
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
@@ -66,10 +66,10 @@ xmcmf cmf cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd
 * second stage: PMOS common source gm/ID 5, L 0.5, 400 uA; NMOS sink 20 x the sense diode.
 * gm/ID 5 keeps VSG above 0.5 V at ff_hot, which leaves room above the first-stage output for
 * the PMOS load and cascode.
-xmop outp firstp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88 m=40
-xmon outn firstn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88 m=40
-xmkp outp cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=20
-xmkn outn cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78 m=20
+xmop outp firstp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=46 l=0.5 nf=40 ad=6.67 as=7.0 pd=57.6 ps=60.6
+xmon outn firstn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=46 l=0.5 nf=40 ad=6.67 as=7.0 pd=57.6 ps=60.6
+xmkp outp cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 nf=20 ad=6.09 as=6.7 pd=48.4 ps=53.0
+xmkn outn cmg vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=0.5 nf=20 ad=6.09 as=6.7 pd=48.4 ps=53.0
 
 * cascode compensation, each output into the cascode source of its own side
 xccp outp xp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
