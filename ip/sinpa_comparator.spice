@@ -3,25 +3,26 @@
 .subckt sinpa_comparator vdd vss inp inn refp refn clk outp outn
 
 * clocked tail
-* 50 uA peak at gm/ID 6 and VDS 0.2 V; kept narrow for a slow tail edge and little kickback
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2.5 keeps the 1 mV decision within 1.5 ns at ss, -20 C with the longer input pairs; wider adds kickback
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * input and reference pairs
-* gm/ID 12 at 12 uA each near the decision point
-* L 0.5 gives 4.3 mV of VGS mismatch a device, about 9 mV of offset for the four.
-* W 4 gave 1.5 mV of kickback offset through a 100 ohm source, so W is 2.
+* L 1 for matching.
+* At L 0.5 the four devices gave about 6.5 mV of the 10 mV offset sigma in 30 mismatch samples.
+* W 4 gave more than 1 mV of kickback offset through a 100 ohm source, so W stays 2.
 * The reference pair is crossed (refn beside inp) so that the decision is the sign of (inp - inn) - (refp - refn).
-xin1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref1 xb refp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref2 xa refn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref1 xb refp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref2 xa refn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-* gm/ID 10 at 25 uA for the NMOS; PMOS at twice the NMOS width
-xln1 oa ob xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xln2 ob oa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlp1 oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp2 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 1 NMOS and W 2 PMOS gave about 7.4 mV of offset sigma, so both are twice as wide.
+* L stays 0.15: at L 0.5 the decision took 7 ns at ss, -20 C.
+xln1 oa ob xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln2 ob oa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp1 oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp2 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
 * restores about 20 fF a node well inside the 50 ns reset
