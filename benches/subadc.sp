@@ -23,27 +23,28 @@ vamp amps 0 pulse(0 {vdd} 12.3n 200p 200p 47n 100n)
 rphase amps amp 50
 
 * differential input
-* Ramp from -0.3 V to +0.3 V, 2 mV a cycle within 20 mV of each threshold and 26 mV a cycle elsewhere,
-* then held levels for the forced codes.
+* Ramp from -0.3 V to +0.3 V, 3 mV a cycle within 36 mV of each threshold and about 25 mV a cycle elsewhere,
+* then held levels for the forced codes. The fine steps cover the whole 30 mV window of a threshold with mismatch,
+* because a threshold found among the coarse steps is only known within 13 mV.
 vinp inps 0 pwl(
-+ 0n 0.7500 10n 0.7500 510n 0.8150 2510n 0.8350 3510n 0.9650 5510n 0.9850
-+ 6010n 1.0500 6100n 1.0500 6100.2n 1.0250 6300n 1.0250 6300.2n 0.7750 6600n 0.7750
-+ 6600.2n 1.0250 6700n 1.0250 6700.2n 0.9000 7000n 0.9000)
++ 0n 0.7500 10n 0.7500 510n 0.8070 2910n 0.8430 3810n 0.9570 6210n 0.9930
++ 6710n 1.0500 6800n 1.0500 6800.2n 1.0250 7000n 1.0250 7000.2n 0.7750 7300n 0.7750
++ 7300.2n 1.0250 7400n 1.0250 7400.2n 0.9000 7700n 0.9000)
 vinn inns 0 pwl(
-+ 0n 1.0500 10n 1.0500 510n 0.9850 2510n 0.9650 3510n 0.8350 5510n 0.8150
-+ 6010n 0.7500 6100n 0.7500 6100.2n 0.7750 6300n 0.7750 6300.2n 1.0250 6600n 1.0250
-+ 6600.2n 0.7750 6700n 0.7750 6700.2n 0.9000 7000n 0.9000)
++ 0n 1.0500 10n 1.0500 510n 0.9930 2910n 0.9570 3810n 0.8430 6210n 0.8070
++ 6710n 0.7500 6800n 0.7500 6800.2n 0.7750 7000n 0.7750 7000.2n 1.0250 7300n 1.0250
++ 7300.2n 0.7750 7400n 0.7750 7400.2n 0.9000 7700n 0.9000)
 rinp inps inp 100
 rinn inns inn 100
 
 * force inputs, changed in the middle of amp so that the flip-flops must hold the old code
 * forced -1, 0, +1, free, +1 (fp and fm both set), free, free, forced -1
-vforce forces 0 pwl(0n 0 6035n 0 6035.2n {vdd} 6335n {vdd} 6335.2n 0 6435n 0
-+ 6435.2n {vdd} 6535n {vdd} 6535.2n 0 6735n 0 6735.2n {vdd})
-vfp fps 0 pwl(0n 0 6235n 0 6235.2n {vdd} 6335n {vdd} 6335.2n 0 6435n 0
-+ 6435.2n {vdd} 6535n {vdd} 6535.2n 0)
-vfm fms 0 pwl(0n 0 6035n 0 6035.2n {vdd} 6135n {vdd} 6135.2n 0 6435n 0
-+ 6435.2n {vdd} 6535n {vdd} 6535.2n 0 6735n 0 6735.2n {vdd})
+vforce forces 0 pwl(0n 0 6735n 0 6735.2n {vdd} 7035n {vdd} 7035.2n 0 7135n 0
++ 7135.2n {vdd} 7235n {vdd} 7235.2n 0 7435n 0 7435.2n {vdd})
+vfp fps 0 pwl(0n 0 6935n 0 6935.2n {vdd} 7035n {vdd} 7035.2n 0 7135n 0
++ 7135.2n {vdd} 7235n {vdd} 7235.2n 0)
+vfm fms 0 pwl(0n 0 6735n 0 6735.2n {vdd} 6835n {vdd} 6835.2n 0 7135n 0
++ 7135.2n {vdd} 7235n {vdd} 7235.2n 0 7435n 0 7435.2n {vdd})
 rforce forces force 100
 rfp fps fp 100
 rfm fms fm 100
@@ -66,8 +67,8 @@ xllop lol lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .control
 set num_threads=1
 * The 2 ns step limit keeps the run near half a minute; source corners are breakpoints.
-tran 2n 7000n
-echo "simulated 69 cycles"
+tran 2n 7700n
+echo "simulated 76 cycles"
 
 * thresholds from the first decisions of each comparator on the ramp
 let vdiff = v(inps) - v(inns)
@@ -89,7 +90,7 @@ print thr_hi_mv thr_lo_mv
 let errors = 0
 let worst_delay = 0
 let c = 1
-while c lt 69
+while c lt 76
   let tedge = 100n * c + 10n
   let tsample = tedge - 2n
   let tvalid = tedge + 3.9n
@@ -121,19 +122,19 @@ end
 let subadc_errors = errors
 print subadc_errors
 
-* delay from amp to each code output (-1 in cycle 1, 0 in cycle 62, +1 in cycle 63)
+* delay from amp to each code output (-1 in cycle 1, 0 in cycle 69, +1 in cycle 70)
 meas tran delay_m trig v(amp) val=0.9 rise=1 td=100n targ v(dm) val=0.9 rise=1 td=100n
-meas tran delay_z trig v(amp) val=0.9 rise=1 td=6200n targ v(dz) val=0.9 rise=1 td=6200n
-meas tran delay_p trig v(amp) val=0.9 rise=1 td=6300n targ v(dp) val=0.9 rise=1 td=6300n
+meas tran delay_z trig v(amp) val=0.9 rise=1 td=6900n targ v(dz) val=0.9 rise=1 td=6900n
+meas tran delay_p trig v(amp) val=0.9 rise=1 td=7000n targ v(dp) val=0.9 rise=1 td=7000n
 compose delays values $&delay_m $&delay_z $&delay_p
 let code_delay_ns = 1e9 * vecmax(delays)
 print code_delay_ns
 
 * ladder current and supply power over the run
-meas tran iladder avg i(vrefp) from=100n to=7000n
+meas tran iladder avg i(vrefp) from=100n to=7700n
 let ladder_ua = -1e6 * iladder
 let psup = -v(vdd) * i(vsup)
-meas tran pavg avg psup from=100n to=7000n
+meas tran pavg avg psup from=100n to=7700n
 let subadc_power_uw = 1e6 * pavg
 print ladder_ua subadc_power_uw
 .endc

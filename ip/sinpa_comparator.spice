@@ -3,13 +3,12 @@
 .subckt sinpa_comparator vdd vss inp inn refp refn clk outp outn
 
 * clocked tail
-* W 2.5 keeps the 1 mV decision within 1.5 ns at ss, -20 C with the longer input pairs; wider adds kickback
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* W 3.5 keeps the 1 mV decision within 1.5 ns at ss, -20 C with the longer input pairs and the wider latch
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
 
 * input and reference pairs
-* L 1 for matching.
-* At L 0.5 the four devices gave about 6.5 mV of the 10 mV offset sigma in 30 mismatch samples.
-* W 4 gave more than 1 mV of kickback offset through a 100 ohm source, so W stays 2.
+* L 1 for matching. At L 0.5 the four devices gave about 6.5 mV of the 10 mV offset sigma in 30 samples.
+* W 4 gave more than 1 mV of kickback offset through a 100 ohm source at ss, -20 C, so W stays 2.
 * The reference pair is crossed (refn beside inp) so that the decision is the sign of (inp - inn) - (refp - refn).
 xin1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 xb inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,10 +16,11 @@ xref1 xb refp tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xref2 xa refn tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled latch
-* W 1 NMOS and W 2 PMOS gave about 7.4 mV of offset sigma, so both are twice as wide.
-* L stays 0.15: at L 0.5 the decision took 7 ns at ss, -20 C.
-xln1 oa ob xa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln2 ob oa xb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The NMOS set most of the offset. With W 3 instead of 1, and the L 1 pairs, the offset sigma of 30 samples
+* at ss, -20 C fell from about 10 mV to about 6 mV.
+* L stays 0.15, because at L 0.5 the decision took 7 ns at ss, -20 C.
+xln1 oa ob xa vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xln2 ob oa xb vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlp1 oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlp2 ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
