@@ -5,7 +5,7 @@ CONFIG := signoff/sinpa.toml
 CORNER ?= tt
 RTL := rtl/sinpa_logic_cosim.sv $(filter-out rtl/sinpa_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all gmid rtl adc bench test signoff clean
+.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture
 
 all: gmid rtl
 
@@ -35,6 +35,42 @@ test: rtl
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn core, build/gds/sinpa_core.gds
+layout:
+	python3 layout/sinpa_core.py
+
+# picture of the drawn core for the documents
+layout-picture: layout
+	python3 layout/picture.py
+
+# stage 1 Cs 3% larger than Cf, on the schematic of a copy
+calcase: all
+	rm -rf build/calcase
+	mkdir -p build/calcase
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/calcase
+	cd build/calcase && patch -p1 < tests/cases/stage1_cs_large.patch && $(MAKE) rtl
+	cd build/calcase && $(SIGNOFF) sim $(CONFIG) adc --corner tt --schematic | tee ../calcase.log
+	python3 tools/calcase_check.py build/calcase.log 1.03
+
+# mismatch figures for the behavioural model, 30 fixed seeds at typical
+mismatch: all
+	mkdir -p build/mismatch
+	for bench in amp_loop mdac_gain subadc; do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 | tee build/mismatch/$$bench.log || exit 1; \
+	done
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in amp_loop memory comparator subadc clkgen bias_startup; do \
+	        $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
+	            > build/crossings/$$bench.$$corner.log 2>&1; \
+	        echo "$$bench $$corner: exit $$?"; grep '^row' build/crossings/$$bench.$$corner.log; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

@@ -14,11 +14,11 @@ rslow sslow vddslow 10
 xfast vddfast 0 ofast sinpa_bias
 xslow vddslow 0 oslow sinpa_bias
 
-* loads: the amplifier's input diode, an nfet_01v8_lvt w=4 l=1 to vss
+* loads: the amplifier's bias diode (xmbias), through ammeters
 vmfast ofast lfast 0
-xlfast lfast lfast 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlfast lfast lfast 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 vmslow oslow lslow 0
-xlslow lslow lslow 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlslow lslow lslow 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 .control
 set num_threads=1

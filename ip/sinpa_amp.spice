@@ -1,13 +1,24 @@
 * Sinpa shared amplifier
 
-.subckt sinpa_amp vdd vss sum1p sum1n sum2p sum2n outp outn cmo cmg vcm ibias
-+ ph1 ph1b ph2 ph2b sel1 sel2
+.subckt sinpa_amp_body vdd vss sum1p sum1n sum2p sum2n outp outn cmo cmg vcm ibias
++ ph1 ph1b ph2 ph2b sel1 sel2 cmf cmfl
 
 * bias diode, 20 uA: gm/ID 15, L 1
 xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* tail source, 10 x the bias diode (200 uA), VDS near 0.2 V at ss_cold
-xmtail tail ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=10 ad=27.0 as=31.3 pd=196 ps=232
+* tail source, 10 x the bias diode (200 uA)
+xmtail tailc ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=180 l=1 nf=10 ad=27.0 as=31.3 pd=196 ps=232
+
+* tail cascode, gm/ID 18 at 200 uA, L 0.5
+* The summing-node CM follows the output CM through Cf and moves the tail node. Without the cascode
+* the tail current follows it, and with the first-stage CM loop open that path is a positive CM loop
+* of about 35 dB through the first-stage output and the second stage.
+xmtc tail vbtc tailc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+
+* tail cascode bias, 10 uA into a diode at five times the cascode current density: the tail
+* source and its cascode keep 20 mV or more above VDSAT at every corner
+xmbtcp vbtc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=0.5 ad=1.06 as=1.06 pd=7.88 ps=7.88
+xmbtc vbtc vbtc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
 * tail switches, sel1 and sel2 overlap in the gaps
 xmsel1 src1 sel1 tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -32,8 +43,8 @@ xmpcp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20
 * every uA of error in it moves the second stage by 5 uA a side.
 xmlfn loadn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 xmlfp loadp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
-xmlcn loadn cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
-xmlcp loadp cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
+xmlcn loadn cmfl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
+xmlcp loadp cmfl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 as=6.35 pd=30.4 ps=46.0
 
 * fixed load bias, 20 uA
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
@@ -45,9 +56,9 @@ xmbpn vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=
 xmbkp vbk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 xmbkd vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
-* NMOS cascode bias: a long diode at 10 uA sits one overdrive of 0.5 V above the cascode VGS, so the
-* input pair keeps about 0.2 V of VDS and the bias tracks the LVT threshold
-xmbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* NMOS cascode bias: a long diode at 10 uA sits about one overdrive of 0.5 V above the cascode VGS,
+* so the bias tracks the LVT threshold. L 2.5 keeps the input pair 70 mV above its VDSAT at ss_cold.
+xmbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmbncp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=0.5 ad=1.06 as=1.06 pd=7.88 ps=7.88
 
 * PMOS cascode bias, 10 uA: sized so that load and cascode share the 0.58 V that the
@@ -111,14 +122,12 @@ xsb5p bon ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.2
 xsb6n boc ph1 cmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb6p boc ph1b cmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire estimate
-cwxp xp vss 5f
-cwxn xn vss 5f
-cwfp firstp vss 5f
-cwfn firstn vss 5f
-cwop outp vss 10f
-cwon outn vss 10f
-cwcmo cmo vss 3f
-cwcmg cmg vss 3f
+.ends sinpa_amp_body
 
+* The first-stage CM control reaches the load gates through the cmf/cmfl pair of the body, which
+* sinpa_amp joins. A testbench can thus break that loop in a schematic copy of the amplifier.
+.subckt sinpa_amp vdd vss sum1p sum1n sum2p sum2n outp outn cmo cmg vcm ibias
++ ph1 ph1b ph2 ph2b sel1 sel2
+xbody vdd vss sum1p sum1n sum2p sum2n outp outn cmo cmg vcm ibias ph1 ph1b ph2 ph2b sel1 sel2
++ cmf cmf sinpa_amp_body
 .ends sinpa_amp

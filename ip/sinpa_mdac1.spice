@@ -69,10 +69,4 @@ xsdzn_p bsn dzb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 xsdmn_n bsn dm refp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdmn_p bsn dmb refp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire estimate
-cwsp sump vss 5f
-cwsn sumn vss 5f
-cwfp fbp vss 5f
-cwfn fbn vss 5f
-
 .ends sinpa_mdac1
