@@ -7,7 +7,7 @@ RTL := rtl/sinpa_logic_cosim.sv $(filter-out rtl/sinpa_logic_cosim.sv,$(wildcard
 
 .PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture
 
-all: gmid rtl
+all: gmid rtl layout
 
 # gm/ID tables from the kit's models
 gmid: build/gmid/.done

@@ -156,12 +156,13 @@ let memory2_mv = abs(res2_diff_mv - 2 * input2_diff_mv)
 echo "input2_diff_mv = $&input2_diff_mv"
 echo "res2_diff_mv = $&res2_diff_mv"
 
-* Print the figures only when the leading residues reach +-0.45 V within 20 mV and the output CM
-* is near vcm, because channels that never left a wrong state would agree closely.
-let miss1 = abs(lead2_a - 0.45)
-let miss2 = abs(lead2_b + 0.45)
-let miss3 = abs(lead1_a - 0.45)
-let miss4 = abs(lead1_b + 0.45)
+* Print the figures only when the leading residues of the two channels lie 0.9 V apart within 40 mV,
+* with an untrimmed offset under 0.1 V, and the output CM is near vcm, because channels that never
+* left a wrong state would agree closely. The offset is common to both channels and cancels.
+let miss1 = abs((lead2_a - lead2_b)/2 - 0.45)
+let miss2 = abs((lead1_a - lead1_b)/2 - 0.45)
+let miss3 = abs((lead2_a + lead2_b)/2)/5
+let miss4 = abs((lead1_a + lead1_b)/2)/5
 compose misses values $&miss1 $&miss2 $&miss3 $&miss4
 let lead_error = vecmax(misses)
 let cm_error = abs(out_cm - 0.9)
@@ -170,7 +171,7 @@ if cm_error < 0.1
     echo "memory1_mv = $&memory1_mv"
     echo "memory2_mv = $&memory2_mv"
   else
-    echo "memory: a leading residue is off +-0.45 V, no memory figure"
+    echo "memory: the leading residues are not +-0.45 V apart, no memory figure"
   end
 else
   echo "memory: output CM $&out_cm V is off vcm, no memory figure"

@@ -36,6 +36,57 @@ ngspice control language
    There is no sgn() function, destroy deletes vectors computed in that plot, and a vector made after an
    analysis belongs to that analysis's plot, so holder vectors are made in the const plot first.
 
+No ideal bias in the amplifier benches
+   The amplifier benches fed ibias from an ideal 20 uA source, so the 14.8 uA that the bias generator gives
+   at ss_cold and the 29.1 uA at ff_hot were never simulated. With the generator in every bench, the input
+   pair kept only about 20 mV of VDS - VDSAT at ss_cold, because the NMOS cascode bias tracks the current.
+   The cascode-bias diode is now L 2.5 um, which gives 71 mV and 68.0 dB there.
+
+Positive common-mode path through the tail
+   A Tian probe at the first-stage load gates read a loop gain of -38 (31 dB, sign -1) from 1 kHz to 100 kHz
+   at every corner. With that loop open, the output CM moves the summing-node CM through Cf, the tail node
+   follows, and the tail current follows the tail's VDS. The change reaches the unregulated first-stage
+   output and returns through the second stage as a positive loop of about 35 dB, which the SC CMFB (11 to
+   14 dB of loop gain) cannot hold. A tail cascode removes the path. The loop now has a positive sign at
+   every corner, 38 to 51 dB at 10 kHz, 81 to 88 degrees of margin, and a kick that settles without ringing.
+
+Gain read at zero output only
+   A DC servo now holds the output at -0.6, 0 and +0.6 V differential, and the gain rows take the lowest of
+   the three. The margins of every signal-path device, printed at both ends, showed the output PMOS 1.9 mV
+   into triode at +-0.6 V at ss_hot. The gain there is still 65.2 dB, so it is left as it is.
+
+Noise integrated past the sampling network
+   The noise bench integrated the amplifier output up to 10 GHz, including stage 2's sampling switches,
+   which the kT/C term already counts. It now integrates the voltage that the next stage samples (across
+   stage 2's capacitors in ph1, across the back end's in ph2) without those switches. The stage 1 amplifier
+   term at tt is 162 uV against about 90 uV from the closed form. The input pair alone gives 103 uV, which is
+   the closed form raised by the kit's excess channel noise and by the two-pole loop, whose noise bandwidth
+   is wider than a single pole's at 80 degrees of margin. The NMOS cascodes add 81 uV, because with Cc
+   returned to the cascode source their noise is not suppressed inside the loop bandwidth. The second-stage
+   sinks, PMOS loads, CMFB and bias add about 97 uV in quadrature.
+
+Stage 1 memory of 0.60 mV at ss_hot
+   While the idle pair's tail switch is open, its source floats up to the shared drains, so its channel
+   stays formed. It couples the drain difference left by the other stage's residue (1.85 mV for a 0.45 V
+   residue at ss_hot, where the second stage gains only about 12 at that swing) onto the summing node as
+   ph2e freezes it. The row stands in the pending list with this figure.
+
+Stage 2 memory read through stage 1
+   Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
+   memory bench takes the +-0.45 V stage 1 residues one conversion earlier and removes twice the input
+   difference, which stage 1's own memory leaves. The raw difference of 0.52 mV at ss_cold would have failed
+   the row, although stage 2 adds only 1.4 uV of its own.
+
+Ten-point leading-residue check always failed
+   compose signs values 1 -1 1 -1 is read by ngspice as the expressions 1-1 and 1-1. Each deviation is now
+   its own vector.
+
+Settle over budget with the real bias, clocks and sub-ADCs
+   With the bias generator, the clock generator and two forced sub-ADCs in each channel, the settle deck
+   took 7.7 CPU minutes at tt, against 1.4 minutes with an ideal bias and bench phases. The sub-ADCs are half
+   of a channel's 608 transistors. KLU and reltol 3e-4 bring the deck to about 3 minutes. reltol 1e-3 moved
+   the error figure by 28 uV and was not taken.
+
 Bias generator
 --------------
 
@@ -75,6 +126,18 @@ Slow sub-ADC bench
 
 Output redirection in the control language
    A '>' in a let line is taken as output redirection. The decks use gt and lt.
+
+Sub-ADC thresholds outside 30 mV in mismatch samples
+   In 30 mismatch samples at tt, three of each threshold fell outside 30 mV of +-0.15 V. A single comparator
+   had an offset sigma of about 10 mV, of which the latch NMOS (W 1 um, L 0.15 um) gave about 7 mV and the
+   input and reference pairs (L 0.5 um) about 6.5 mV. The pairs are now L 1 um and the latch NMOS W 3 um
+   (sigma about 6 mV at ss, -20 C). Longer latch devices (L 0.5 um) took the 1 mV decision to 7 ns at ss,
+   -20 C, and wider input pairs gave more than 1 mV of kickback offset, so neither was kept. A wider tail
+   (W 3.5 um) holds the 1 mV decision within 1.5 ns.
+
+Sub-ADC threshold found among the coarse steps
+   One sample read -117 mV because its threshold lay outside the fine part of the ramp, where the input
+   steps 26 mV a cycle. The fine steps now cover 36 mV on each side of both thresholds, at 3 mV a cycle.
 
 Clock generator
 ---------------

@@ -4,7 +4,8 @@ Design review
 The plan of the front end was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by reading and arithmetic, and reported only faults that they could show. The
 table keeps each fault with its fix and the run that covers it. A second reading of the plan added the
-cases S1 to S4.
+cases S1 to S4. A review of the first cut, by reading every netlist and deck and by short reruns in copies,
+added the cases D1 to D8.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +95,62 @@ cases S1 to S4.
      - The logic has its own clock input clkq, 25 ns behind clk. Its rising edge (middle of ph1) reads the
        codes and the back end and changes force2. Its falling edge (middle of ph2) changes force1.
      - adc bench (clkq from the bench) and the logic testbench. The flow constraints are not built yet.
+   * - D1
+     - The amplifier rows were measured on an ideal 20 uA bias and settle on bench phases, while the bias
+       generator gives 14.8 uA at ss_cold (input pair 18 mV above VDSAT, gain 65.0 dB) and 29.1 uA at
+       ff_hot (amplifier current 1.57 mA instead of 1.09 mA).
+     - high
+     - amp_loop, noise, settle and memory take ibias from sinpa_bias; settle and memory take their phases
+       from sinpa_clkgen fed by the clock through 50 ohm and their DAC selects from forced sub-ADCs.
+       bias_startup loads the generator with the amplifier's own bias diode. The NMOS cascode-bias diode
+       is L 2.5 um (input pair 71 mV above VDSAT at ss_cold).
+     - amp_loop, settle, noise and bias_startup at every corner.
+   * - D2
+     - The first-stage CM loop had no stability figure, and a probe at the load gates read a loop gain of
+       31 to 40 dB with a phase near 180 degrees.
+     - high
+     - The output CM moved the summing-node CM through Cf, and the tail current followed the tail's VDS,
+       which closed a positive CM loop of about 35 dB. A tail cascode removes it.
+     - amp_loop rows amp_first_cm_pm_stage1 and amp_first_cm_pm_stage2 (at least 45 degrees), with the
+       loop's sign at 10 kHz (first_cm_sign1, first_cm_sign2) and a transient kick into cmf. These are
+       taken in a schematic copy of the core inside the deck, because the loop can only be broken there.
+   * - D3
+     - The gain rows were read at zero output only, so a gain that falls at the residue's extremes went
+       unseen.
+     - medium
+     - A bench DC servo holds the output at -0.6, 0 and +0.6 V differential. gain1_db and gain2_db are the
+       lowest of the three, and the smallest VDS - VDSAT of every signal-path device is printed at both ends.
+     - amp_loop rows amp_gain_stage1 and amp_gain_stage2.
+   * - D4
+     - Nothing measured how much of one stage's residue the shared amplifier carries into the other.
+     - medium
+     - A memory bench amplifies one input after residues of +0.45 V and -0.45 V of the other stage.
+     - memory rows memory_stage1 and memory_stage2 (at most 0.5 mV). memory_stage1 misses at ss_hot and
+       stands in the pending list with its figure.
+   * - D5
+     - The comparator, sub-ADC and clock-generator benches never ran in CI, so a drifting threshold, gap or
+       lead would show only as ramp error.
+     - medium
+     - Project rows on both thresholds (within 30 mV, also over 30 mismatch samples at tt and ss_cold), the
+       non-overlap gaps (1 to 3 ns), the early-phase leads (0.5 to 1 ns), and the comparator's decisions
+       and delay at 1 mV overdrive (at most 1.5 ns, the shortest latch window that the clock windows allow).
+     - comparator, subadc and clkgen at every corner.
+   * - D6
+     - W1 and W2 read exactly 256 and 128 at every corner, which a calibration that always returned nominal
+       weights would also give.
+     - medium
+     - A recorded case with stage 1's Cs 3% larger than Cf on both sides, on the schematic of a copy.
+     - make calcase. The README records its figures.
+   * - D7
+     - The adc bench was over its CPU budget, and its 8-bit code was latched while the back end's input
+       still moved, so the time grid moved the ramp error by about 0.4 LSB.
+     - medium
+     - A bench track-and-hold takes the back end's input as clk rises and the code is latched as ph1 rises.
+       The power-up is shorter. The README records the CPU time and what was tried.
+     - adc at every corner.
+   * - D8
+     - The noise estimate's amplifier term was 3.6 times a hand estimate.
+     - medium
+     - The noise bench integrates what the next stage samples and leaves out the sampling switches that the
+       kT/C terms count. The design notes explain the rest of the difference.
+     - noise row input_noise (stretch), with the five largest contributors printed.
