@@ -57,8 +57,11 @@ xmbkp vbk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd
 xmbkd vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
 * NMOS cascode bias: a long diode at 10 uA sits about one overdrive of 0.5 V above the cascode VGS,
-* so the bias tracks the LVT threshold. L 2.5 keeps the input pair 70 mV above its VDSAT at ss_cold.
-xmbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* so the bias tracks the LVT threshold. L 2.2 leaves the input pair 40 mV above its VDSAT at ss_cold.
+* A longer diode starves the cascode of VDS at ss_hot, because its VGS rises about 0.2 V from cold
+* to hot. The shared drains then hold more of one stage's residue, and the idle pair's gate charge
+* carries that into the other stage's frozen sample.
+xmbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmbncp vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.65 l=0.5 ad=1.06 as=1.06 pd=7.88 ps=7.88
 
 * PMOS cascode bias, 10 uA: sized so that load and cascode share the 0.58 V that the
