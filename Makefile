@@ -50,14 +50,19 @@ calcase: all
 	mkdir -p build/calcase
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/calcase
 	cd build/calcase && patch -p1 < tests/cases/stage1_cs_large.patch && $(MAKE) rtl
-	cd build/calcase && $(SIGNOFF) sim $(CONFIG) adc --corner tt --schematic | tee ../calcase.log
+	cd build/calcase && $(SIGNOFF) sim $(CONFIG) adc --corner tt --schematic > ../calcase.log; \
+	    status=$$?; cat ../calcase.log; exit $$status
 	python3 tools/calcase_check.py build/calcase.log 1.03
 
 # mismatch figures for the behavioural model, 30 fixed seeds at typical
+# The offsets are DC figures, which a capacitance-only extraction leaves unchanged, so amp_loop runs on
+# the schematic here.
 mismatch: all
 	mkdir -p build/mismatch
 	for bench in amp_loop mdac_gain subadc; do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 | tee build/mismatch/$$bench.log || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 30 -j 2 \
+	        $$( [ $$bench = amp_loop ] && echo --schematic ) > build/mismatch/$$bench.log; \
+	    status=$$?; cat build/mismatch/$$bench.log; [ $$status -eq 0 ] || exit $$status; \
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges

@@ -4,8 +4,8 @@
 .include ../ip/sinpa_core.spice
 .include ../ip/sinpa_subadc.spice
 
-* reset release 1 us after the supply ramp; the run ends 7.4 us after it, past calibration and the ramp
-.param tramp=1u trst=2u vcmi=0.95
+* reset release 0.5 us after the supply ramp; the run ends 7.2 us after it, past calibration and the ramp
+.param tramp=0.5u trst=1u vcmi=0.95
 
 * supply ramp and decoupling
 vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
@@ -66,9 +66,17 @@ xcbackn2 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xbottomnn bottomn bottom vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbottompn bottomn bottomb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ideal 8-bit quantizer of the held value: the code of the tracked output is latched as the bottom plates
-* open (ph2e falls), so the kit switches load the amplifier but their charge injection stays out of the code
-bcode code 0 v = max(0, min(255, floor((v(backp) - v(backn) + 0.6) * 256 / 1.2)))
+* ideal 8-bit quantizer of the held value
+* A bench track-and-hold follows the differential top-plate voltage while clk is low and holds it as clk rises,
+* 3 to 4 ns before the bottom plates open, when the output has settled. Its code is latched as ph1 rises. A
+* hold on the falling ph2e itself closed at the first time point after its threshold, after the switches had
+* started to turn off, and read both weights 0.5% to 1.6% high depending on the time grid.
+etrack track 0 backp backn 1
+bhold_control hold_control 0 v = 0.5 * v(vdd) - v(clk_source)
+shold track held hold_control 0 hold_switch
+.model hold_switch sw(vt=0 vh=0.01 ron=100 roff=1e15)
+chold held 0 10f
+bcode code 0 v = max(0, min(255, floor((v(held) + 0.6) * 256 / 1.2)))
 bbit0 bit0 0 v = floor(v(code) / 1) - 2 * floor(v(code) / 2)
 bbit1 bit1 0 v = floor(v(code) / 2) - 2 * floor(v(code) / 4)
 bbit2 bit2 0 v = floor(v(code) / 4) - 2 * floor(v(code) / 8)
@@ -84,7 +92,8 @@ bbit7 bit7 0 v = floor(v(code) / 128) - 2 * floor(v(code) / 256)
 aclock [clkq rstn] [clkq_d rstn_d] analog_in
 adecide [hi1 lo1 hi2 lo2] [hi1_d lo1_d hi2_d lo2_d] supply_in
 abits [bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0] [bit7_t bit6_t bit5_t bit4_t bit3_t bit2_t bit1_t bit0_t] analog_in
-ahold [bottomb] [hold_d] supply_in
+ehold holdclock 0 xfrontend.ph1 0 1
+ahold [holdclock] [hold_d] supply_in
 .model latch d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 alatch0 bit0_t hold_d null null bit0_d null latch
 alatch1 bit1_t hold_d null null bit1_d null latch
@@ -124,10 +133,11 @@ boutcm outcm 0 v = (v(resp) + v(resn)) / 2
 
 .control
 save clk clkq rstn done dout w1 w2 vind resd outcm i(vsupply)
-tran 1n 9.4u 0 2n
+tran 1n 8.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+rusage totaltime
 wrdata adc_trace.txt v(clk) v(clkq) v(rstn) v(done) v(dout) v(w1) v(w2) v(vind) v(resd) v(outcm) i(vsupply)
 .endc
 .end
