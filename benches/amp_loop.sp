@@ -179,6 +179,12 @@ rcmob cmob cmrefb 1G
 rcmota cmota cmrefta 1G
 rcmotb cmotb cmreftb 1G
 
+* operating-point hints
+* The extracted core at ss_cold settled the zero-output point of stage 2 in a second state (output CM
+* 0.44 V, 70 uA), so every operating point starts from the intended common modes.
+.nodeset v(outpa)=0.9 v(outna)=0.9 v(outpb)=0.9 v(outnb)=0.9 v(outpta)=0.9 v(outnta)=0.9 v(outptb)=0.9 v(outntb)=0.9
+.nodeset v(xa.sum1p)=0.95 v(xa.sum1n)=0.95 v(xb.sum2p)=0.95 v(xb.sum2n)=0.95
+
 .control
 set num_threads=1
 
