@@ -137,7 +137,6 @@ tran 1n 8.2u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-rusage totaltime
 wrdata adc_trace.txt v(clk) v(clkq) v(rstn) v(done) v(dout) v(w1) v(w2) v(vind) v(resd) v(outcm) i(vsupply)
 .endc
 .end

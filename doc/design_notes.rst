@@ -66,10 +66,21 @@ Noise integrated past the sampling network
    sinks, PMOS loads, CMFB and bias add about 97 uV in quadrature.
 
 Stage 1 memory of 0.60 mV at ss_hot
-   While the idle pair's tail switch is open, its source floats up to the shared drains, so its channel
-   stays formed. It couples the drain difference left by the other stage's residue (1.85 mV for a 0.45 V
-   residue at ss_hot, where the second stage gains only about 12 at that swing) onto the summing node as
-   ph2e freezes it. The row stands in the pending list with this figure.
+   The stage 1 residues after stage 2 residues of +0.45 V and -0.45 V differed by 0.597 mV at ss_hot.
+   When stage 1's summing node freezes, the idle input pair's gate charge follows the shared drains'
+   difference, which still holds stage 2's residue, by about 27 fF per volt a side, although the pair sits
+   0.23 V below threshold. A charge probe predicted 0.556 mV. The drain difference had grown because the
+   NMOS cascode ran short of VDS at ss_hot (73 mV at zero output), since the long cascode-bias diode's
+   voltage rises about 0.2 V from cold to hot. Lengthening that diode from L 2 to 2.5 um for the input
+   pair's headroom at ss_cold had doubled the memory. The diode is L 2.2 um: the input pair keeps 42 mV at
+   ss_cold (65.9 dB), the cascode 108 mV at ss_hot, and the memory reads 0.36 mV at ss_hot on the schematic
+   and 0.40 mV on the extracted core. A wider output stage (0.33 mV) would have taken the PMOS loads' last
+   42 mV at ff_hot, and longer cascodes raised the drains without helping.
+
+Gain of 59.99 dB at ff, 85 C, 1.62 V
+   This crossing of the specification's ranges lies outside the sign-off corners. A signal-path device is
+   6 mV into triode at +-0.6 V output there, and stage 2's lowest gain is 59.99 dB on the schematic. It
+   stands in the pending list, not mended yet.
 
 Stage 2 memory read through stage 1
    Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
@@ -172,6 +183,50 @@ Output common mode 60 mV low at ff_hot
    The fixed vbk reference does not track the second-stage current exactly. Every row still holds, and the
    settle deck's 0.1 V window leaves 40 mV of margin. It is left as it is.
 
+Drawn core
+----------
+
+Off-grid finger widths
+   The first finger rule gave widths such as 3.333 um, off Magic's 5 nm grid. Finger widths are rounded to
+   5 nm, and every drawn total is within 0.1% of the schematic.
+
+Output common mode low on the extraction
+   At ff_hot the settle bench printed no figure, because the output common mode sat at 0.778 V. The first
+   finger rule split devices into fingers of about 4.5 um, which broke the ratios that the schematic sets by
+   finger width (output PMOS to its replica, sinks to their references, tail to the bias diode). The script
+   now keeps the schematic's nf, draws single devices up to 7.5 um as one finger, and splits only wider
+   devices and short switches. The common mode is 0.863 V at tt and 0.815 V at ff_hot.
+
+Ports shorted in the first LVS
+   vinp, vinn, vcm, vcmi, ibias and cmg came out shorted, and so did outp and outn, because tracks extended to
+   trunks chosen after the channels were packed ran into their neighbours' slots. Trunks are chosen first,
+   and each track is packed with its trunk.
+
+DRC faults of the first full layout
+   Met3 came closer than 1.2 um to a MIM bottom plate (capm.2b_a, capm.11), via1 at strap ends lacked
+   enclosure (m2.5), and single-stub tracks were under the minimum met3 area (m3.6). The top-plate landing
+   pad is 1.4 um above the MIM, straps are 0.32 um tall, and every track is at least 0.8 um long.
+
+Coupling between the two sides
+   The first extraction had 30 fF between sum1p and sum1n and 15.9 fF between outp and outn, from adjacent
+   tracks and trunks. vss now runs between the summing tracks, an empty slot separates the output tracks,
+   and those trunks are 4 um apart, which gives 3.2 fF and 4.2 fF.
+
+Gate contacts at L 0.15 um
+   With nf above 1, Magic's generator places gate contacts alternately at the top and bottom even with
+   botc 0, so L 0.15 um devices are drawn as parallel single-finger parts.
+
+Amplifier operating point lost on the extraction
+   At ss_cold the zero-output operating point of the extracted core fell into a second state (stage 2 output
+   common mode 0.44 V, 70 uA), and amp_loop printed no gain. Every operating point of the deck now starts
+   from the intended common modes (.nodeset on the outputs and summing nodes).
+
+Offset of the extracted core
+   The extracted summing nodes carry 60 to 77 fF of wiring, unequal between the sides (sum1p 65.6 fF, sum1n
+   76.6 fF), and the memory bench found a stage 1 residue of 12 mV for a zero input at tt. Its check of the
+   leading residues required each within 20 mV of +-0.45 V and printed no figure. It now checks their
+   difference and allows an untrimmed offset under 0.1 V, which the specification leaves to the redundancy.
+
 Converter bench
 ---------------
 
@@ -191,6 +246,22 @@ Converter run too long
    A transient step of 0.1 ns also capped the time step, and reltol 1e-4 doubled the number of points. The
    deck uses a 1 ns step with a 2 ns ceiling and reltol 1e-3, a quarter of a back-end LSB. A run still
    takes about 25 CPU minutes at tt, against a budget of 10.
+
+Back-end code read from a moving input
+   The quantizer's code was latched as ph2e fell, while the bottom-plate switches were turning off and the
+   top plates still moved by millivolts, so a change of the time grid moved the ramp error by about 0.4
+   LSB. Reading the voltage across the back-end capacitors as ph1 rose read both weights 1.6% high, because
+   the top-plate switches' charge lands on the floating capacitor pair. A bench track-and-hold that closed as
+   ph2e crossed 95% of the supply still read 256 / 128 with one time grid and 257 / 128.6 with another,
+   because the switch opens at the first time point after its threshold. The hold now closes as clk rises, a
+   breakpoint of the bench source 3 to 4 ns before the bottom plates open, and the weights read 256 / 128
+   with both time grids at tt on the schematic.
+
+Cheaper time grids for the converter bench
+   xtrtol=2 saved 14% of the CPU time at tt, but moved the ramp error from 0.544 to 0.497 LSB and the slope
+   from 3417.9 to 3418.5 codes per volt, so it was not adopted. KLU saved nothing on this deck. A shorter
+   power-up (0.5 us ramp, reset released 0.5 us later) saved 7%.
+
 
 Stage 2 gain 2.05 at ff_hot
    At ff_hot the stage 2 residue was 2.048 times its input and its DAC step 0.63 V, while stage 1 was exact
