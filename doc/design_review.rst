@@ -81,14 +81,16 @@ added the cases D1 to D8.
      - high
      - Once the core is drawn, amp_loop, model_gain, adc and the model's block simulations must run on the
        extracted sinpa_core.
-     - Not built yet: the drawn core stands in the pending list with this rule.
+     - amp_loop, settle, memory and adc in signoff/sinpa.toml simulate the extracted core. noise, and the
+       first-stage CM figures and stack margins of amp_loop, come from schematic copies of the core inside
+       the decks. model_gain and the model are not built yet.
    * - S3
      - Calibration can finish before the bias generator has started.
      - medium
      - Reset must be held, with clk and clkq running, for at least 10 us after the supply reaches 90%, the
        start-up time that the bias_startup rows guarantee. The README states the rule.
-     - adc bench, which releases reset only 1 us after the end of a 1 us supply ramp (a harder case than
-       the rule, and enough for the measured start), and the bias_startup rows.
+     - adc bench, which releases reset only 0.5 us after the end of a 0.5 us supply ramp (a harder case
+       than the rule, and enough for the measured start), and the bias_startup rows.
    * - S4
      - The logic needs mid-phase clock edges that no clock of the plan provides.
      - medium
@@ -125,8 +127,8 @@ added the cases D1 to D8.
      - Nothing measured how much of one stage's residue the shared amplifier carries into the other.
      - medium
      - A memory bench amplifies one input after residues of +0.45 V and -0.45 V of the other stage.
-     - memory rows memory_stage1 and memory_stage2 (at most 0.5 mV). memory_stage1 misses at ss_hot and
-       stands in the pending list with its figure.
+     - memory rows memory_stage1 and memory_stage2 (at most 0.5 mV), on the extracted core. The planted
+       layout fault (an output route beside a summing node) fails memory_stage1.
    * - D5
      - The comparator, sub-ADC and clock-generator benches never ran in CI, so a drifting threshold, gap or
        lead would show only as ramp error.

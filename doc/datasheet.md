@@ -6,10 +6,13 @@ stage codes with the back-end code into a 12-bit word (dout) whose two lowest bi
 10-bit LSB. A calibration after reset measures both stage weights, so the stage gain errors do not reach
 the output.
 
-Every figure here is from the schematic (no layout is drawn yet), simulated in ngspice with the PDK's
-models at the five corners of the sign-off configuration. The figures come from `signoff run
-signoff/sinpa.toml` and, for the converter, from `signoff sim signoff/sinpa.toml adc`, both on the
-committed netlists. Mismatch was not simulated.
+Every figure here was simulated in ngspice with the PDK's models at the five corners of the sign-off
+configuration, in one run of `signoff run signoff/sinpa.toml` on the committed netlists (the run of
+continuous integration that the README names). The core (amplifier and both MDACs) is drawn, and the
+converter, amplifier, settling and memory figures come from its capacitance-only extraction. The bias
+generator, clock generator, sub-ADCs and comparators are schematics. The noise figure and the first-stage
+common-mode margins come from schematic copies of the core. Mismatch is simulated for the sub-ADC
+thresholds only, with 30 fixed seeds at tt and ss_cold.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -21,8 +24,8 @@ committed netlists. Mismatch was not simulated.
 
 ## Converter
 
-The whole front end in transistors, from a 1 us supply ramp, with the logic in d_cosim and the bench back
-end (adc bench).
+The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
+back end (adc bench).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
@@ -117,7 +120,7 @@ otherwise. Every figure in LSB is in 10-bit LSB (dout / 4), and the ideal slope 
 Hold rst_n low, with clk and clkq running, for at least 10 us after the supply reaches 90% of its final
 value. That is the start-up time that the bias_startup rows guarantee, and it covers the settling of the
 common-mode feedback too. The measured start is much shorter, so the converter bench releases reset only
-1 us after the end of a 1 us supply ramp, which is the harder case.
+0.5 us after the end of a 0.5 us supply ramp, which is the harder case.
 
 After reset release, the logic drives cal_level so that the input source gives +0.1 V and then -0.1 V
 differential. At each level it runs four settings of six conversions, of which the first two are flushed
