@@ -9,7 +9,8 @@ a correction adder gives a 12-bit word with two fractional bits. The chip's 8-bi
 second residue and is a bench model here.
 
 The circuits are hand-written SPICE on the sky130A PDK, sized from gm/ID tables that `tools/gmid.py` makes
-from the PDK's models. The calibration and correction logic is synthesisable SystemVerilog and runs inside
+from the PDK's models. The core (amplifier and both MDACs) is drawn by a gdstk script, and every bench
+simulates its extraction. The calibration and correction logic is synthesisable SystemVerilog and runs inside
 ngspice through d_cosim and Icarus Verilog.
 
 ## Block diagram
@@ -33,7 +34,7 @@ ngspice through d_cosim and Icarus Verilog.
 | sinpa_amp | ip/sinpa_amp.spice | shared two-stage amplifier, cascode compensation, SC CMFB |
 | sinpa_mdac1 | ip/sinpa_mdac1.spice | stage 1 MDAC, Cs = Cf = 4 units of 50 fF a side, bottom-plate switches |
 | sinpa_mdac2 | ip/sinpa_mdac2.spice | stage 2 MDAC, Cs = Cf = 2 units a side |
-| sinpa_core | ip/sinpa_core.spice | amplifier and both MDACs |
+| sinpa_core | ip/sinpa_core.spice, layout/sinpa_core.py | amplifier and both MDACs, drawn |
 | sinpa_comparator | ip/sinpa_comparator.spice | StrongARM with a reference pair and an SR latch |
 | sinpa_subadc | ip/sinpa_subadc.spice | two comparators, poly ladder, encoder with force inputs |
 | sinpa_bias | ip/sinpa_bias.spice | cascode-mirror beta multiplier with start-up, 20 uA |
@@ -43,32 +44,139 @@ ngspice through d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, simulated in
-ngspice at the five corners of signoff/sinpa.toml (tt; ss at 1.62 V, -20 C and 85 C; ff at 1.98 V, -20 C
-and 85 C). The amplifier, settling, bias and noise figures are from `signoff run signoff/sinpa.toml`, and
-the converter figures from `signoff sim signoff/sinpa.toml adc` at each corner, on the netlists of this
-commit. Mismatch was not simulated, no layout is drawn yet, and the behavioural model is not built yet.
+Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in a
+run of .ci/run in a fresh clone of commit 2396419, at the five corners of the sign-off configuration (tt;
+ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
+core (amplifier and both MDACs) is simulated from its capacitance-only extraction in amp_loop, settle,
+memory and adc. The bias generator, clock generator, sub-ADCs and comparators are schematics, with
+junction areas and estimated wire loads. noise, and the first-stage CM figures and stack margins of
+amp_loop, come from schematic copies of the core inside those decks, because those decks need the core's
+inner devices or a break inside it.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| amplifier DC gain, both phases | at least 60 dB | 65.6 dB | ff_hot | met |
-| differential phase margin, stage 1 / stage 2 | at least 55 deg | 76.9 / 80.3 deg | ss_cold | met |
-| common-mode phase margin, stage 1 / stage 2 | at least 45 deg | 90.0 / 90.8 deg | ss_cold | met |
-| stage 1 settling error, full-scale step | at most 1 mV | 0.092 mV | ss_cold | met |
-| bias current after power-up | at least 5 uA | 14.8 uA | ss_cold | met |
-| bias start-up time | at most 10 us | 0 us | all | met |
-| calibration cycles, logic in d_cosim | at most 64 | 52 | tt | met |
-| ramp error after calibration, typical | at most 2 LSB | 0.57 LSB | tt | met |
-| ramp error after calibration, every corner | at most 2 LSB | 0.74 LSB | ss_hot | met |
-| power at 10 MS/s, typical | at most 6 mW | 2.20 mW | tt | met |
-| logic outputs unknown after reset (Icarus) | 0 | 0 | | met |
-| input-referred noise, estimate from .noise (stretch) | at most 0.4 LSB rms | 0.371 LSB rms | ff_hot | met |
-| calibrated SNDR, uncalibrated SNDR, model agreement | | | | model not built, in signoff/pending |
-| logic bench against the model, OpenROAD flow | | | | not built, in signoff/pending |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 72.3 / 72.3 | 67.3 / 67.2 | 66.9 / 66.9 | 73.1 / 73.1 | 64.4 / 64.4 |
+| differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 77.0 / 81.8 | 73.3 / 80.2 | 74.3 / 80.2 | 76.5 / 81.5 | 73.8 / 79.9 |
+| output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.4 / 104.0 | 95.7 / 95.5 | 97.4 / 96.9 | 107.2 / 106.8 | 104.4 / 104.0 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 |
+| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 |
+| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.136 / 0.025 | 0.385 / 0.024 | 0.400 / 0.016 | 0.136 / 0.030 | no figure |
+| upper / lower sub-ADC threshold (mV), schematic | within 30 of +-150 | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 |
+| comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.91 / 0.00 | 1.47 / 0.00 | 1.21 / 0.00 | 0.74 / 0.00 | 0.84 / 0.00 |
+| non-overlap gaps 12 / 21 (ns), schematic | 1 to 3 | 1.68 / 1.68 | 2.57 / 2.57 | 2.30 / 2.30 | 1.23 / 1.23 | 1.15 / 1.15 |
+| early-phase leads 1 / 2 (ns), schematic | 0.5 to 1 | 0.712 / 0.710 | 0.774 / 0.775 | 0.959 / 0.959 | 0.522 / 0.522 | 0.639 / 0.641 |
+| bias current after power-up (uA) / start time (us), schematic | at least 5 / at most 10 | 19.95 / 0.00 | 14.82 / 0.00 | 18.90 / 0.00 | 21.64 / 0.00 | 29.11 / 0.00 |
+| input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 |
 
-After calibration the ramp's slope lies within 0.15% of the ideal 3413 codes per volt at every corner,
-and both weights come out at their nominal 256 and 128 back-end LSB. The design notes
-(doc/design_notes.rst) keep every failure met on the way.
+The whole converter (adc bench) had not finished in that run when this page was written: its five corners
+take more than 37 CPU minutes each on the extracted core. Its figures at tt come from two runs of `signoff
+sim signoff/sinpa.toml adc --corner tt` in the same session, one on the schematic core and one on the
+extracted core drawn with the NMOS cascode-bias diode at its earlier length (L 2.5 um instead of 2.2 um):
+
+| figure | schematic core | extracted core | limit |
+|---|---|---|---|
+| calibration cycles, logic in d_cosim | 52 | 52 | at most 64 |
+| ramp error after calibration (LSB) | 0.54 | 0.50 | at most 2 |
+| ramp slope (codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.400 | 0.439 | |
+| power at 10 MS/s (mW) | 2.07 | 2.08 | at most 6 |
+
+On the extracted core both weights are about 0.6% below nominal, from the summing nodes' wiring, and
+calibration takes that out of the ramp. The other corners of the converter on the extracted core are not
+recorded here.
+
+## Drawn core
+
+layout/sinpa_core.py draws sinpa_core with gdstk. Magic's device generators of the PDK make one cell for
+each device size at build time, and the script places, matches and routes them with straight wires. `make
+layout` writes build/gds/sinpa_core.gds, and `make layout-picture` draws doc/layout.png.
+
+![Drawn core](doc/layout.png)
+
+From left to right the core holds MDAC1's switches, MDAC1's capacitor array, the amplifier, MDAC2's array
+and MDAC2's switches. The four input devices are each split into four parts in a 4 x 4 common-centroid
+grid. MDAC1's 16 units interleave Cs and Cf of both sides around a common centre inside a 6 x 6 ring of
+dummy units, and MDAC2's 8 units sit inside a 4 x 6 ring. Each routing channel keeps vss between the two
+summing nodes and an empty slot between the two outputs, and no output route runs beside a summing node.
+
+| figure | value | run |
+|---|---|---|
+| size | 234.3 x 243.8 um (57,111 um2) | signoff run signoff/sinpa_core.toml |
+| DRC, KLayout's PDK deck and Magic | 0 errors | signoff run signoff/sinpa_core.toml |
+| LVS in netgen | match | signoff run signoff/sinpa_core.toml |
+| wiring capacitance, sum1p / sum1n / sum2p / sum2n | 65.6 / 76.6 / 61.4 / 59.8 fF | signoff extract |
+| wiring capacitance, outp / outn / fbp / fbn | 103.2 / 101.5 / 50.3 / 51.8 fF | signoff extract |
+| coupling from any output net to any summing node | under 0.01 fF | signoff extract |
+| coupling sum1p to sum1n, outp to outn | 3.2 fF, 4.2 fF | signoff extract |
+
+The summing nodes carry more wiring than a short, shielded route would, and unequally between the sides,
+which lowers the feedback factors and gives the extracted core an offset of about 12 mV at the stage 1
+output at tt (memory bench). The offset is left to the stages' redundancy, and the settling and memory
+rows hold with it.
+
+The settle row of signoff/sinpa_core.toml (core_stage1_settling) is met at every corner with the core
+extracted, but it stands in signoff/pending, because its deck takes the bias, the phases and the DAC
+selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are not drawn.
+
+## Mismatch
+
+Mismatch is simulated with fixed seeds. The sub-ADC threshold rows run 30 samples at tt and ss_cold in
+every sign-off run. `make mismatch` prints the figures that the behavioural model will take, at tt with 30
+samples:
+
+| figure | 30 samples at tt | run |
+|---|---|---|
+| upper / lower sub-ADC threshold | 130.5 to 160.5 mV (sigma 6.8 mV) / -160.5 to -133.5 mV (sigma 6.4 mV) | make mismatch |
+| comparator offset, from the thresholds' spread | sigma about 6.6 mV | make mismatch |
+| MDAC1 gain, 1 + Cs/Cf | 1.9990 to 2.0011 (sigma 0.044%) | make mismatch |
+| MDAC2 gain, 1 + Cs/Cf | 1.9980 to 2.0012 (sigma 0.069%) | make mismatch |
+| input pair 1 / pair 2 offset, 14 of the 30 samples | sigma 1.8 mV / 3.3 mV, from -3.0 to 2.9 mV / -5.9 to 5.3 mV | make mismatch, stopped after 14 samples |
+
+At ss_cold the 30 samples give upper thresholds from 130.5 to 163.5 mV and lower ones from -157.5 to
+-130.5 mV. Input pairs, loads, mirror units, comparator pairs and capacitor units are separate instances or
+single multi-finger devices, never copies made with m, which would share one draw.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges,
+with tests/cases/crossings.toml, which adds four corners to the sign-off configuration: ss at -20 C and
+1.98 V (ss_cold_high_supply), ff at 85 C and 1.62 V (ff_hot_low_supply), ss at 27 C and 1.8 V with low
+resistors and capacitors (ss_low_passives), and ff at 27 C and 1.8 V with high ones (ff_high_passives).
+Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.99 dB in stage 2, which stands in signoff/pending.
+
+| bench, figure | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives | limit |
+|---|---|---|---|---|---|
+| amp_loop, lowest gain stage 1 / stage 2 (dB), schematic | 75.1 / 75.1 | 60.05 / **59.99** | 71.3 / 71.3 | 66.9 / 66.8 | at least 60 |
+| amp_loop, phase margin stage 1 / stage 2 (deg), schematic | 81.4 / 83.6 | 77.7 / 81.0 | 77.5 / 80.8 | 80.6 / 82.9 | at least 55 |
+| amp_loop, CM phase margin stage 1 / stage 2 (deg), schematic | 106.8 / 107.1 | 105.0 / 105.4 | 102.3 / 102.6 | 105.3 / 105.7 | at least 45 |
+| amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic | 91.0 / 89.9 | 84.0 / 83.4 | 78.6 / 78.2 | 90.3 / 89.2 | at least 45 |
+| memory, stage 1 / stage 2 (mV), extracted core | 0.134 / 0.026 | 0.237 / 0.016 | 0.164 / 0.025 | 0.120 / 0.021 | at most 0.5 |
+| comparator, 1 mV decision delay (ns), wrong decisions | 1.02, 0 | 0.85, 0 | 1.10, 0 | 0.78, 0 | at most 1.5, 0 |
+| subadc, upper / lower threshold (mV) | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 | within 30 mV of +-150 |
+| clkgen, gaps 12 / 21 (ns) | 1.79 / 1.79 | 1.53 / 1.53 | 1.59 / 1.59 | 1.79 / 1.79 | 1 to 3 |
+| clkgen, leads 1 / 2 (ns) | 0.609 / 0.609 | 0.872 / 0.871 | 0.506 / 0.504 | 0.965 / 0.965 | 0.5 to 1 |
+| bias_startup, current (uA), start (us) | 17.9, 0 | 22.6, 0 | 25.8, 0 | 16.3, 0 | at least 5, at most 10 |
+
+The early-phase lead at ss_low_passives, 0.504 ns, is the closest to its window (0.5 to 1 ns): the lead
+comes from an RC difference, and low capacitors with slow switches shorten it.
+
+## Calibration against a known capacitor error
+
+`make calcase` applies tests/cases/stage1_cs_large.patch to a copy, which draws stage 1's Cs 3% larger than
+its Cf on both sides, and runs the adc bench at tt on the schematic. Calibration must move W1 to within one
+back-end LSB of 256 x 1.03 = 263.68, and the ramp must stay within 2 LSB.
+
+| figure | nominal capacitors (adc, tt, schematic) | Cs 3% large (make calcase) | expected |
+|---|---|---|---|
+| W1 (back-end LSB) | 256 | 263 | 263.68, within 1 |
+| W2 (back-end LSB) | 128 | 128 | 128 |
+| ramp slope (codes per volt) | 3417.9 | 3460.5 | 1.5% above 3413 |
+| ramp error (LSB) | 0.54 | 0.80 | at most 2 |
+
+W1 moved by 7 back-end LSB, 0.68 LSB short of the ratio's prediction, which is within the resolution of
+a four-conversion average of a noiseless back end. The nominal column is the adc bench at tt on the
+schematic in this session, the other the run of `make calcase`.
 
 ## Using the front end
 
@@ -80,7 +188,7 @@ reaches 90%, and let the input source follow cal_level until cal_done rises.
 ## Running it
 
 You need the tools of this machine: ngspice 45 with d_cosim and the Icarus shim (ivlng), Icarus Verilog,
-Yosys, the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and
+Yosys, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and
 does not contain. The Python packages are in requirements.txt.
 
 Run the whole converter at the typical corner (this builds the gm/ID tables and the logic first):
@@ -92,31 +200,52 @@ Run the tests:
     make test
 
 `make bench BENCH=amp_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off, `signoff run signoff/sinpa.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed
+sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core, and `signoff run
+signoff/sinpa_core.toml` checks its DRC, LVS and extraction. `make mismatch`, `make crossings` and `make
+calcase` run the recorded cases above, which are too long for continuous integration. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not
 yet met and every part not yet built.
 
 ## Continuous integration
 
-.ci/run installs make and the Python packages, checks that the machine's tools and the PDK are there,
-builds the gm/ID tables and the logic, runs `make test`, then `signoff run` on every configuration in
-signoff/ with its wall time, and last prints signoff/pending. It needs nothing beside the clone.
+.ci/run installs make and the Python packages (gdstk among them), checks that the machine's tools and the
+PDK are there, builds the gm/ID tables, the logic and the drawn core, runs `make test`, then `signoff run`
+on both configurations in signoff/ at the same time, each with its wall time, and last prints
+signoff/pending. It needs nothing beside the clone.
 
-The planted fault of signoff/sinpa.toml (tests/faults/amp_compensation_crossed.patch) takes each
-compensation capacitor to the cascode node of the other side. It must fail the stage 1 phase-margin row,
-and it does (about -84 degrees at tt).
+The planted faults each turn a passing row into a failing one:
 
-These are benchmarks, not timed tests. CPU time of one run at tt on one thread, from `signoff sim`:
+| fault | patch | row it fails |
+|---|---|---|
+| compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (about -84 degrees at tt) |
+| comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-148.5 mV at tt) |
+| outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.85 mV at tt) |
+
+The figures in brackets are from runs of the patched copies at tt in this session.
+
+These are benchmarks, not timed tests. User CPU time of one run at tt on one thread, measured while the
+machine carried four to eight other simulations, which lengthens a run by up to about twice:
 
 | bench | CPU time | budget |
 |---|---|---|
-| amp_loop | about 10 s | 1 min |
-| settle | about 60 s | 3 min |
-| noise | about 10 s | |
-| bias_startup | about 5 s | |
-| adc | about 25 min | 10 min, missed |
+| amp_loop, extracted core | about 3 min | 1 min, missed |
+| settle, extracted core | about 4.7 min | 3 min, missed |
+| memory, extracted core | about 2 min | |
+| noise (schematic copies) | about 42 s | |
+| subadc, one sample | about 45 s | |
+| bias_startup | about 3 s | |
+| adc, schematic core | 27 min (1624 s) | 10 min, missed |
+| adc, extracted core | 29 min (1729 s) | 10 min, missed |
 
-The adc bench simulates about 450 transistors for 9.4 us, and every time point costs about 20 ms of BSIM4
-evaluation. In a run of .ci/run in a fresh clone on 8 cores, `signoff run signoff/sinpa.toml` took 1401 s of wall time and
-the whole script 25.5 minutes, against an aim of 45. It ended with SIGNOFF OPEN: every failed item stands in
-signoff/pending.
+The adc bench now runs 8.2 us instead of 9.4 us, with a 0.5 us supply ramp and reset released 0.5 us
+later, which saved 7%. xtrtol=2 saved 14% at tt but moved the ramp error from 0.544 to 0.497 LSB and the
+slope from 3417.9 to 3418.5 codes per volt, so it was not adopted. KLU saved nothing. The extracted core
+adds 1,250 lines of parasitic capacitors to every deck, which makes amp_loop six times slower than on the
+schematic.
+
+In the run of .ci/run in a fresh clone on 8 cores that the Results name, `signoff run
+signoff/sinpa_core.toml` took 653 s of wall time and ended SIGNOFF OPEN (DRC, LVS and extraction passed,
+and the settle row is open as described above). `signoff run signoff/sinpa.toml` had run for 50 minutes
+when this page was written, with the five adc corners still simulating, so the whole script is well above
+the aim of 30 minutes and the limit of 45. The memory bench printed no figure at ff_hot, where the output
+common mode of the extracted core sits 107 mV below vcm, and both memory rows stand in signoff/pending.

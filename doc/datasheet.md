@@ -27,44 +27,51 @@ thresholds only, with 30 fixed seeds at tt and ss_cold.
 The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
 back end (adc bench).
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|
-| calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
-| ramp error from the best-fit line (LSB) | 0.57 | 0.57 | 0.74 | 0.43 | 0.48 | at most 2 |
-| ramp slope (dout codes per volt, ideal 3413.3) | 3416.1 | 3415.9 | 3418.3 | 3417.3 | 3418.4 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 256 / 128 | 256 / 128 | 256 / 128 | 256 / 128 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.400 | 0.399 | 0.400 | 0.400 | 0.399 | |
-| output common mode at reset release (V) | 0.877 | 0.906 | 0.885 | 0.865 | 0.844 | |
-| power from vdd over the ramp (mW) | 2.20 | 1.66 | 1.89 | 2.57 | 3.22 | at most 6 (tt) |
+Its figures at tt come from two runs of `signoff sim signoff/sinpa.toml adc --corner tt`, one on the
+schematic core and one on the extracted core drawn with the NMOS cascode-bias diode at L 2.5 um instead of
+2.2 um. The other corners of the converter on the extracted core were not finished when this datasheet
+was written.
+
+| figure | tt, schematic core | tt, extracted core | limit |
+|---|---|---|---|
+| calibration, clkq cycles from reset release to cal_done | 52 | 52 | at most 64 |
+| ramp error from the best-fit line (LSB) | 0.54 | 0.50 | at most 2 |
+| ramp slope (dout codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.400 | 0.439 | |
+| output common mode at reset release (V) | 0.868 | 0.868 | |
+| power from vdd over the ramp (mW) | 2.07 | 2.08 | at most 6 |
 
 The power excludes the ladder and DAC currents, which the bench references supply.
 
 ![Calibration residues](calibration.png)
 
 The plot shows the differential amplifier output at the end of each half period from reset release to
-cal_done at tt. Each setting holds for six conversions. No residue exceeds 0.4 V.
+cal_done at tt, from the first schematic of the front end. Each setting holds for six conversions. No
+residue exceeds 0.4 V there; on the extracted core the largest is 0.439 V, because of its offset.
 
 ![Calibrated ramp](ramp.png)
 
-The 16 conversions of the -0.5 to +0.5 V ramp after calibration at tt, and their distance from the
+The 16 conversions of the -0.5 to +0.5 V ramp after calibration at tt on the first schematic of the front
+end, and their distance from the
 best-fit line. Most of the error is the back end's own quantization, which the two fractional bits of dout
 keep visible.
 
 ## Amplifier
 
-Loaded by its MDAC in each held phase (amp_loop), with the plan's feedback factors near 0.42 (stage 1) and
-0.36 (stage 2).
+Loaded by its MDAC in each held phase (amp_loop), on the extracted core. The gain is the lowest small-signal
+gain at -0.6, 0 and +0.6 V differential output.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| DC gain, both phases (dB) | 71.2 | 67.7 | 67.4 | 70.0 | 65.6 | at least 60 |
-| phase margin, stage 1 (deg) | 79.2 | 76.9 | 77.4 | 78.6 | 77.4 | at least 55 |
-| phase margin, stage 2 (deg) | 82.2 | 80.3 | 80.5 | 81.8 | 81.0 | at least 55 |
-| CM phase margin, stage 1 (deg) | 101.2 | 90.0 | 95.7 | 104.3 | 103.3 | at least 45 |
-| CM phase margin, stage 2 (deg) | 101.9 | 90.8 | 96.3 | 105.0 | 103.9 | at least 45 |
-| loop crossover, stage 1 (MHz) | 109.5 | 104.6 | 89.0 | 128.3 | 111.6 | |
-| stage 1 settling error (mV) | 0.090 | 0.092 | 0.020 | 0.081 | 0.008 | at most 1 |
-| input-referred noise (LSB rms) | 0.338 | 0.309 | 0.369 | 0.300 | 0.371 | at most 0.4 (stretch) |
+| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.3 / 72.3 | 67.3 / 67.2 | 66.9 / 66.9 | 73.1 / 73.1 | 64.4 / 64.4 | at least 60 |
+| phase margin, stage 1 / stage 2 (deg) | 77.0 / 81.8 | 73.3 / 80.2 | 74.3 / 80.2 | 76.5 / 81.5 | 73.8 / 79.9 | at least 55 |
+| output CM phase margin, stage 1 / stage 2 (deg) | 104.4 / 104.0 | 95.7 / 95.5 | 97.4 / 96.9 | 107.2 / 106.8 | 104.4 / 104.0 | at least 45 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 | at least 45 |
+| loop crossover, stage 1 (MHz) | 92.4 | 69.2 | 73.0 | 115.7 | 121.0 |  |
+| stage 1 settling error (mV) | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 | at most 1 |
+| memory, stage 1 / stage 2 (mV) | 0.136 / 0.025 | 0.385 / 0.024 | 0.400 / 0.016 | 0.136 / 0.030 | no figure | at most 0.5 |
+| input-referred noise (LSB rms), schematic copy | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 | at most 0.4 (stretch) |
 
 The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
 periodic noise analysis.
@@ -73,7 +80,7 @@ periodic noise analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| reference current after power-up (uA) | 19.9 | 14.8 | 18.9 | 21.6 | 29.1 | at least 5 |
+| reference current after power-up (uA) | 20.0 | 14.8 | 18.9 | 21.6 | 29.1 | at least 5 |
 | start time after the supply reaches 90% (us) | 0 | 0 | 0 | 0 | 0 | at most 10 |
 
 The start time is 0 because the current is already within 5% of its final value when the supply reaches
