@@ -48,8 +48,8 @@ Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run sig
 run of .ci/run in a fresh clone of commit 2396419, at the five corners of the sign-off configuration (tt;
 ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
 core (amplifier and both MDACs) is simulated from its capacitance-only extraction in amp_loop, settle,
-memory and adc. The bias generator, clock generator, sub-ADCs and comparators are schematics, with
-junction areas and estimated wire loads. noise, and the first-stage CM figures and stack margins of
+memory and adc. The bias generator, clock generator, sub-ADCs and comparators are schematics with
+junction areas. noise, and the first-stage CM figures and stack margins of
 amp_loop, come from schematic copies of the core inside those decks, because those decks need the core's
 inner devices or a break inside it.
 

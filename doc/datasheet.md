@@ -53,9 +53,8 @@ residue exceeds 0.4 V there; on the extracted core the largest is 0.439 V, becau
 ![Calibrated ramp](ramp.png)
 
 The 16 conversions of the -0.5 to +0.5 V ramp after calibration at tt on the first schematic of the front
-end, and their distance from the
-best-fit line. Most of the error is the back end's own quantization, which the two fractional bits of dout
-keep visible.
+end, and their distance from the best-fit line. Most of the error is the back end's own quantization,
+which the two fractional bits of dout keep visible.
 
 ## Amplifier
 
