@@ -158,8 +158,8 @@ Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_
 | clkgen, leads 1 / 2 (ns) | 0.609 / 0.609 | 0.872 / 0.871 | 0.506 / 0.504 | 0.965 / 0.965 | 0.5 to 1 |
 | bias_startup, current (uA), start (us) | 17.9, 0 | 22.6, 0 | 25.8, 0 | 16.3, 0 | at least 5, at most 10 |
 
-The early-phase lead at ss_low_passives, 0.504 ns, is the closest to its window (0.5 to 1 ns): the lead
-comes from an RC difference, and low capacitors with slow switches shorten it.
+The early-phase lead at ss_low_passives, 0.504 ns, is the closest to its window (0.5 to 1 ns). Each early
+phase comes from an RC difference, which low capacitors with slow switches shorten.
 
 ## Calibration against a known capacitor error
 
