@@ -36,9 +36,10 @@ test: rtl
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# drawn core, build/gds/sinpa_core.gds
+# drawn core and blocks, build/gds/sinpa_core.gds, sinpa_bias.gds, sinpa_clkgen.gds and sinpa_subadc.gds
 layout:
 	python3 layout/sinpa_core.py
+	python3 layout/sinpa_blocks.py
 
 # picture of the drawn core for the documents
 layout-picture: layout

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+# Sinpa bias, clock and sub-ADC layouts
+
+import math
+import os
+import sys
+
+import draw
+
+# comparator devices drawn in halves on a common centroid
+HALVED = ("xin1", "xin2", "xref1", "xref2")
+
+# row widths of the clock generator's and the sub-ADC's columns, um
+PHASE_WIDTH = 44.0
+MIDDLE_WIDTH = 14.0
+LOGIC_WIDTH = 30.0
+
+
+def choose(name, w, l, nf):
+    # Split every device into fingers of at most 4 um, so that the bias mirrors share one finger
+    # width (3.75 um for the PMOS on vbp, 3.5 um for the NMOS on vbn). At L 0.15 the generator
+    # contacts only every other gate from the top, so short devices are drawn as separate parts.
+    if name.split(".")[-1] in HALVED:
+        return 2, 1, round(w / 2, 3)
+    count = math.ceil(w / 4.0 - 1e-9)
+    parts, count = (count, 1) if l < 0.3 else (1, count)
+    return parts, count, draw.finger_width(w, parts, count)
+
+
+def picker(parts):
+    return lambda *names: draw.part_names(parts, names)
+
+
+def under(parts, *prefixes):
+    # List the parts of every device below the given instances, in netlist order.
+    return [p[0] for name, plist in parts.items() for p in plist
+            if any(name.startswith(prefix + ".") for prefix in prefixes)]
+
+
+def bias_plan(parts):
+    pick = picker(parts)
+
+    # The core pair shares one centre, xmn1 in the middle of the four xmn2 units, and the
+    # mirrors on vbp put xmp1 and xmp2 between the two output units.
+    return [
+        {"A": pick("xr1", "xmn2a", "xmn2b", "xmn1", "xmn2c", "xmn2d")},
+        {"A": pick("xmn5", "xmn3", "xmn4", "xmn6", "xms2", "xms3", "xms4")},
+        {"A": pick("xmp6", "xmp8a", "xmp3", "xmp4", "xmp8b", "xms1")},
+        {"A": pick("xmp5", "xmp7a", "xmp1", "xmp2", "xmp7b")},
+    ]
+
+
+def clkgen_plan(parts):
+    pick = picker(parts)
+
+    # put each phase's delay passives in one row, and wrap its gates in netlist order above them
+    def phase(instance):
+        passive = pick(*[f"{instance}.{tap}.{device}"
+                         for tap, device in (("xearly", "xr"), ("xearly", "xc"), ("xlate", "xc"),
+                                             ("xlate", "xr"))])
+        gates = [n for n in under(parts, instance) if n not in passive]
+        return [passive] + wrap(gates, parts, PHASE_WIDTH)
+
+    # set the two phases side by side, with the input buffers and the comparator clocks between them
+    rows = [{"L": a, "R": b} for a, b in zip(phase("xphase1"), phase("xphase2"))]
+    middle = under(parts, "xclkb", "xclkd", "xnor1", "xnor2", "xlat1a", "xlat1b", "xlat1c",
+                   "xlat2a", "xlat2b", "xlat2c")
+    for row, names in zip(rows[1:], wrap(middle, parts, MIDDLE_WIDTH)):
+        row["C"] = names
+    return rows
+
+
+def comparator(parts, instance):
+    def pick(*names):
+        return picker(parts)(*[f"{instance}.{name}" for name in names])
+
+    # Interleave the input and reference pairs in two rows on one centre. The latch and its
+    # drivers are mirrored about the middle, where the tail sits.
+    return [
+        [f"{instance}.{name}#0" for name in ("xin1", "xin2", "xref1", "xref2")],
+        [f"{instance}.{name}#1" for name in ("xref2", "xref1", "xin2", "xin1")],
+        pick("xlp1", "xln1", "xtail", "xln2", "xlp2"),
+        pick("xpa", "xpxa", "xsap", "xsan", "xsbn", "xsbp", "xpxb", "xpb"),
+        pick("xrp1", "xrp2", "xrn1", "xrn2", "xsn1", "xsn2", "xsp1", "xsp2"),
+    ]
+
+
+def subadc_plan(parts):
+    pick = picker(parts)
+    rows = [{"L": pick("xctop"), "R": pick("xcbottom")},
+            {"L": pick("xr1", "xr2", "xr3", "xr4"), "R": pick("xr8", "xr7", "xr6", "xr5")}]
+    for hi, lo in zip(comparator(parts, "xhi"), comparator(parts, "xlo")):
+        rows.append({"L": hi, "R": lo})
+
+    # fill the logic into both columns, about as wide as the capacitors
+    logic = under(parts, "xlatb", "xlatd", "xfforce", "xffp", "xffm", "xselp", "xplus", "xselm",
+                  "xminus", "xzero", "xgp", "xgm", "xgz", "xdp", "xdm", "xdz")
+    return rows + [{"L": a, "R": b} for a, b in pairs(wrap(logic, parts, LOGIC_WIDTH))]
+
+
+def wrap(names, parts, limit):
+    # Break a list of parts into rows no wider than limit.
+    width = {p[0]: p[3] for plist in parts.values() for p in plist}
+    rows, row, used = [], [], 0.0
+    for name in names:
+        if row and used + width[name] > limit:
+            rows.append(row)
+            row, used = [], 0.0
+        row.append(name)
+        used += width[name]
+    return rows + [row]
+
+
+def pairs(rows):
+    return [(rows[k], rows[k + 1] if k + 1 < len(rows) else []) for k in range(0, len(rows), 2)]
+
+
+BLOCKS = {
+    "sinpa_bias": (("sinpa_bias.spice",), bias_plan, ("A",)),
+    "sinpa_clkgen": (("sinpa_clkgen.spice",), clkgen_plan, ("L", "C", "R")),
+    "sinpa_subadc": (("sinpa_subadc.spice", "sinpa_comparator.spice"), subadc_plan, ("L", "R")),
+}
+
+
+def draw_block(name):
+    files, plan, order = BLOCKS[name]
+    ports, devices = draw.devices_of(name, files, deep=True)
+
+    # make the device cells and note each part's width for the plan
+    specs, parts = draw.split(devices, choose)
+    cells = draw.build_cells(specs)
+    for plist in parts.values():
+        for k, (part, cname, terms) in enumerate(plist):
+            box = cells[cname].box
+            plist[k] = (part, cname, terms, box[2] - box[0] + draw.CELL_GAP)
+
+    # place the rows, then route and write
+    rows = draw.spill(plan(parts), parts, order[0])
+    items = draw.place(rows, parts, cells, order=order)
+    out = os.path.join(draw.ROOT, "build", "gds", f"{name}.gds")
+    draw.route_and_write(items, cells, name, ports, out)
+
+
+def main():
+    for name in sys.argv[1:] or BLOCKS:
+        draw_block(name)
+
+
+if __name__ == "__main__":
+    main()

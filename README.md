@@ -115,9 +115,39 @@ which lowers the feedback factors and gives the extracted core an offset of abou
 output at tt (memory bench). The offset is left to the stages' redundancy, and the settling and memory
 rows hold with it.
 
-The settle row of signoff/sinpa_core.toml (core_stage1_settling) is met at every corner with the core
-extracted, but it stands in signoff/pending, because its deck takes the bias, the phases and the DAC
-selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are not drawn.
+The settle row of signoff/sinpa_core.toml (core_stage1_settling) takes the bias, the phases and the DAC
+selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are drawn as the next section describes.
+With those three on their schematics and the core extracted, the row is met at every corner.
+
+### Bias, clock generator and sub-ADC
+
+layout/sinpa_blocks.py draws sinpa_bias, sinpa_clkgen and sinpa_subadc with the same drawing code as the
+core (layout/draw.py), and `make layout` writes build/gds/sinpa_bias.gds, sinpa_clkgen.gds and
+sinpa_subadc.gds beside the core. The sub-ADC is one cell that holds both comparators, and the sign-off
+extracts it flat. Each poly resistor is one snake of 2 to 8 fingers in its own guard ring, and its fingers
+are set so that Magic reads the schematic's length.
+
+In the bias generator xmn1 sits between the four xmn2 units on one centre, and xmp1 and xmp2 sit between
+the two units of the output mirror. Each comparator splits its input and reference devices into halves on
+a 2 x 4 common-centroid grid, with the latch mirrored about the tail. The clock generator sets its two
+phases side by side, with the input buffers and the comparator clocks between them, and keeps each
+phase's delay resistors and capacitors in one row.
+
+| block | size | DRC, KLayout's PDK deck and Magic | LVS in netgen |
+|---|---|---|---|
+| sinpa_bias | 45.9 x 47.4 um (2,178 um2) | 0 errors | match, 24 devices and 3 ports |
+| sinpa_clkgen | 105.9 x 82.7 um (8,757 um2) | 0 errors | fails on the schematic's wire estimates |
+| sinpa_subadc | 60.8 x 170.9 um (10,391 um2) | 0 errors | fails on the schematic's wire estimates |
+
+The figures come from `signoff run signoff/sinpa_core.toml --only drawn`. The schematics of
+sinpa_clkgen, sinpa_subadc and sinpa_comparator still hold their estimated wire capacitors (cwph1 and
+the like), which no layout can match, so the LVS check fails on those two blocks. `signoff extract
+signoff/sinpa_core.toml CELL` matches every device and port of both, 156 in the clock generator and 162
+in the sub-ADC.
+
+Note that Magic extracts a 0.69 um wide high-resistance poly resistor as res_high_po_0p69, whose model
+gives 20.55 kohm at tt for the clock generator's delay resistor (l = 41 um), against 19.38 kohm for the
+schematic's res_high_po of the same size.
 
 ## Mismatch
 
@@ -200,8 +230,8 @@ Run the tests:
     make test
 
 `make bench BENCH=amp_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core, and `signoff run
-signoff/sinpa_core.toml` checks its DRC, LVS and extraction. `make mismatch`, `make crossings` and `make
+sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core and the three blocks, and
+`signoff run signoff/sinpa_core.toml` checks their DRC, LVS and extraction. `make mismatch`, `make crossings` and `make
 calcase` run the recorded cases above, which are too long for continuous integration. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not
 yet met and every part not yet built.
@@ -209,7 +239,7 @@ yet met and every part not yet built.
 ## Continuous integration
 
 .ci/run installs make and the Python packages (gdstk among them), checks that the machine's tools and the
-PDK are there, builds the gm/ID tables, the logic and the drawn core, runs `make test`, then `signoff run`
+PDK are there, builds the gm/ID tables, the logic and the drawn core and blocks, runs `make test`, then `signoff run`
 on both configurations in signoff/ at the same time, each with its wall time, and last prints
 signoff/pending. It needs nothing beside the clone.
 
