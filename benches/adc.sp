@@ -76,7 +76,14 @@ bhold_control hold_control 0 v = 0.5 * v(vdd) - v(clk_source)
 shold track held hold_control 0 hold_switch
 .model hold_switch sw(vt=0 vh=0.01 ron=100 roff=1e15)
 chold held 0 10f
-bcode code 0 v = max(0, min(255, floor((v(held) + 0.6) * 256 / 1.2)))
+
+* Copy the held value into a second hold while clk is high, so the code changes once a period. A code that
+* followed the tracking value switched many times a period, and those steps cost about 15% of the run in
+* extra Newton iterations.
+bcopy_control copy_control 0 v = v(clk_source) - 0.5 * v(vdd)
+scopy held frozen copy_control 0 hold_switch
+cfrozen frozen 0 10f
+bcode code 0 v = max(0, min(255, floor((v(frozen) + 0.6) * 256 / 1.2)))
 bbit0 bit0 0 v = floor(v(code) / 1) - 2 * floor(v(code) / 2)
 bbit1 bit1 0 v = floor(v(code) / 2) - 2 * floor(v(code) / 4)
 bbit2 bit2 0 v = floor(v(code) / 4) - 2 * floor(v(code) / 8)

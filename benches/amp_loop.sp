@@ -5,6 +5,7 @@
 .include ../ip/sinpa_mdac1.spice
 .include ../ip/sinpa_mdac2.spice
 .include ../ip/sinpa_bias.spice
+.include next_stage.sp
 
 * schematic copy of sinpa_core with the first-stage CM loop open at cmf/cmfl
 * It must follow ip/sinpa_core.spice. It holds the probes that the extracted core has no names for:
@@ -20,23 +21,6 @@ xmdac2 vdd vss refp refn vcm vcmi sum2p sum2n fbp fbn d2p d2m d2z
 + ph1 ph1b ph1e ph1eb ph2 ph2b sinpa_mdac2
 .ends twin_core
 
-* next-stage load on the MDAC side of the output
-* Stage 2 comparator inputs (gate estimate), and the back end's two units a side through a
-* switch that is closed in ph2 (on high, onb low).
-.subckt next_stage vdd fbp fbn on onb vcm_dc
-ccp fbp 0 10f
-ccn fbn 0 10f
-xbep1 bep 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xbep2 bep 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xben1 ben 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xben2 ben 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xswp_n bep on fbp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswp_p bep onb fbp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xswn_n ben on fbn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswn_p ben onb fbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rbep bep vcm_dc 1T
-rben ben vcm_dc 1T
-.ends next_stage
 
 * supplies and references
 vdda vdda 0 {vdd}

@@ -179,9 +179,16 @@ Gain down to 63.8 dB at ss after the first headroom fix
    still varied by 25%. The loads are now one fixed unit and four units on the common-mode control, and the
    diode is W 1.8 um.
 
-Output common mode 60 mV low at ff_hot
-   The fixed vbk reference does not track the second-stage current exactly. Every row still holds, and the
-   settle deck's 0.1 V window leaves 40 mV of margin. It is left as it is.
+Output common mode 107 mV low at ff_hot on the extraction
+   The memory bench printed no figure at ff_hot, because the output common mode sat at 0.793 V. On the
+   schematic at ff_hot the reference diode carried 39.3 uA for 29.1 uA of bias, because its two mirrors run
+   at 1.45 V and 1.23 V of drain voltage against about 0.53 V in their diodes, while the tail ran 11% low at
+   0.14 V. The sinks at vbk would have carried 1.65 times the output current. Taking the reference from the
+   first-stage sense node held the output common mode within 6 mV of vcm at tt, ss_cold and ff_hot from an
+   operating point, but after a 0.5 us supply ramp at ff_cold and ff_hot it stayed at 1.3 to 1.4 V, and a
+   2 uA floor on sense cured ff_cold only. The reference diode is now 1/16 of the sinks (W 2.6 um), which
+   splits the remaining error between the slow and fast corners. On the extracted core the memory bench reads
+   an output common mode of 0.916 V at ss_cold, 0.878 V at tt and 0.835 V at ff_hot.
 
 Drawn core
 ----------
@@ -226,6 +233,25 @@ Offset of the extracted core
    76.6 fF), and the memory bench found a stage 1 residue of 12 mV for a zero input at tt. Its check of the
    leading residues required each within 20 mV of +-0.45 V and printed no figure. It now checks their
    difference and allows an untrimmed offset under 0.1 V, which the specification leaves to the redundancy.
+
+Wire estimates in the drawn blocks
+   LVS of the drawn clock generator and sub-ADC failed, because their schematics held wire estimates of 2 to
+   10 fF, which cannot be drawn. The estimates inside the blocks are gone, as the extraction now carries that
+   wiring. Those on the phases, tail selects, latch clocks and DAC selects, which run between blocks, are
+   route estimates in sinpa_frontend.
+
+Clock generator resistor read 6% high
+   Magic extracts any 0.69 um poly resistor as res_high_po_0p69, whose model gives 20.55 kohm for the delay
+   resistor where res_high_po at W 0.69 um gave 19.38 kohm. The schematic now names res_high_po_0p69, the
+   device that is drawn.
+
+Clock generator out of its windows on its extraction
+   The drawn clock generator's routes put 10 to 30 fF on every internal node, against 5 to 10 fF of estimates
+   on its outputs before. On its extraction the non-overlap gaps grow to 4.14 and 4.08 ns at ss_cold (1 to 3
+   ns allowed) and the early-phase leads to 1.26 and 1.39 ns at ss_hot (0.5 to 1 ns allowed), and the leads
+   of the two phases differ by 0.09 to 0.12 ns. The spread of the lead over the corners (0.75 to 1.39 ns) is
+   wider than its window, so a change of the delay capacitors alone cannot mend it. It is not mended yet,
+   and signoff/sinpa.toml simulates the clock generator, bias generator and sub-ADC from their schematics.
 
 Converter bench
 ---------------

@@ -50,11 +50,14 @@ xmlcp loadp cmfl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 a
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 xmbpn vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* SC CMFB reference: 20 uA into one sink unit, so the sinks match the 400 uA output devices.
+* SC CMFB reference: 20 uA into a diode of 1/16 of the sinks.
 * Take it from its own diode, not from sense: sense collapses while an input pair is starved,
 * and a refresh from it can then hold the output CM far from vcm after power-up.
+* Its mirrors see other drain voltages than the output branch, so at 1/20 the sinks ran 5% to 65% above
+* the output current and the output CM sat up to 107 mV low at ff_hot. At 1/16 the error is split
+* between ss_cold (output CM high) and ff_hot (low).
 xmbkp vbk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
-xmbkd vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xmbkd vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * NMOS cascode bias: a long diode at 10 uA sits about one overdrive of 0.5 V above the cascode VGS,
 * so the bias tracks the LVT threshold. L 2.2 leaves the input pair 40 mV above its VDSAT at ss_cold.

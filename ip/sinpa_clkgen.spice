@@ -32,7 +32,7 @@ xp a vss y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 .subckt sinpa_clkgen_delay a y vdd vss side=5
 * The 20 kohm resistor is large against the driver (1 to 2 kohm), so that the driver's own spread stays out of the delay.
 xdrv a d vdd vss sinpa_clkgen_inv wn=2 wp=5
-xr d r vss sky130_fd_pr__res_high_po w=0.69 l=41
+xr d r vss sky130_fd_pr__res_high_po_0p69 l=41
 xc r vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * ratioed receiver
@@ -108,19 +108,5 @@ xlat1c l1b lat1 vdd vss sinpa_clkgen_inv wn=1 wp=2.5
 xlat2a ph1e l2a vdd vss sinpa_clkgen_inv
 xlat2b l2a l2b vdd vss sinpa_clkgen_inv wn=0.42 wp=1
 xlat2c l2b lat2 vdd vss sinpa_clkgen_inv wn=1 wp=2.5
-
-* wire estimate
-cwph1 ph1 vss 10f
-cwph1b ph1b vss 10f
-cwph1e ph1e vss 10f
-cwph1eb ph1eb vss 10f
-cwph2 ph2 vss 10f
-cwph2b ph2b vss 10f
-cwph2e ph2e vss 10f
-cwph2eb ph2eb vss 10f
-cwsel1 sel1 vss 5f
-cwsel2 sel2 vss 5f
-cwlat1 lat1 vss 5f
-cwlat2 lat2 vss 5f
 
 .ends sinpa_clkgen

@@ -49,9 +49,4 @@ xsn2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xsp1 sn sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp2 outp outn sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimate
-cwoutp outp vss 2f
-cwoutn outn vss 2f
-cwclk clk vss 2f
-
 .ends sinpa_comparator

@@ -100,14 +100,4 @@ xdp dpn dp vdd vss sinpa_subadc_inv wn=1 wp=2.5
 xdm dmn dm vdd vss sinpa_subadc_inv wn=1 wp=2.5
 xdz dzn dz vdd vss sinpa_subadc_inv wn=1 wp=2.5
 
-* wire estimate
-cwtop top vss 5f
-cwbottom bottom vss 5f
-cwlat lat vss 5f
-cwdp dp vss 10f
-cwdm dm vss 10f
-cwdz dz vss 10f
-cwhi hi vss 5f
-cwlo lo vss 5f
-
 .ends sinpa_subadc

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 
 import gdstk
@@ -300,7 +301,9 @@ def split(devices, choose):
     specs, parts = {}, {}
     for name, nets, model, params in devices:
         kind = model.replace(MODEL_PREFIX, "")
-        w, l = float(params["w"]), float(params["l"])
+        l = float(params["l"])
+        fixed = re.search(r"_(\d+)p(\d+)$", kind)
+        w = float(params["w"]) if "w" in params else float(f"{fixed[1]}.{fixed[2]}")
         if kind.startswith("cap_mim"):
             cname = f"mim_{fmt(w)}" + (f"x{fmt(l)}" if l != w else "")
             specs[cname] = (cname, model, {"w": w, "l": l})
@@ -325,8 +328,9 @@ def specs_of_resistor(specs, parts, name, nets, kind, w, l):
     # draws w as given, because its width rules hold for every width above it.
     count = 2 * math.ceil(l / (2 * FINGER) - 1e-9)
     fixed = max(f for f in (0.35, 0.69, 1.41, 2.85, 5.73) if f <= w + 1e-9)
+    base = re.sub(r"_\d+p\d+$", "", kind)
     cname = f"{kind}_w{fmt(w)}_l{fmt(l)}_nx{count}"
-    specs[cname] = (cname, f"{MODEL_PREFIX}{kind}_{fmt(fixed)}",
+    specs[cname] = (cname, f"{MODEL_PREFIX}{base}_{fmt(fixed)}",
                     {"w": w, "l": round(l / count, 2), "nx": count, "snake": 1, "guard": 1}, l)
     parts[name] = [(name, cname, {"p": nets[0], "m": nets[1], "b": nets[2]})]
 
