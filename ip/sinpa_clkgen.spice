@@ -23,9 +23,9 @@ xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .ends sinpa_clkgen_nor
 
 * always-on transmission gate, stands in for one inverter delay
-.subckt sinpa_clkgen_pass a y vdd vss wn=0.42 wp=1
-xn a vdd y vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt sinpa_clkgen_pass a y vdd vss
+xn a vdd y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp a vss y vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sinpa_clkgen_pass
 
 * RC delay stage
@@ -42,21 +42,17 @@ xrn q r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 p
 xrp q r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sharpen the edge
-* Minimum inverters here doubled the gate delay of the gap once drawn, so both are sized for
-* 10 to 15 fF of wiring on q, qb and y.
-xsharp1 q qb vdd vss sinpa_clkgen_inv wn=0.84 wp=2
-xsharp2 qb y vdd vss sinpa_clkgen_inv wn=1.5 wp=4
+xsharp1 q qb vdd vss sinpa_clkgen_inv wn=0.42 wp=1
+xsharp2 qb y vdd vss sinpa_clkgen_inv wn=0.84 wp=2
 .ends sinpa_clkgen_delay
 
 * phase driver with its complement
 * 150 fF in 300 ps needs about 0.9 kohm, so the last stage is 4/10 um (fanout 3 a stage).
 .subckt sinpa_clkgen_driver an y yb vdd vss wn=4 wp=10
-* The first stage and its pass gate are sized alike for the wiring on s and sb, which kept the
-* phase and its complement aligned.
-xs an s vdd vss sinpa_clkgen_inv wn=1 wp=2.5
+xs an s vdd vss sinpa_clkgen_inv wn=0.42 wp=1
 xm s m vdd vss sinpa_clkgen_inv wn=1.2 wp=3
 xb m y vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
-xt an sb vdd vss sinpa_clkgen_pass wn=1 wp=2.5
+xt an sb vdd vss sinpa_clkgen_pass
 xmb sb mb vdd vss sinpa_clkgen_inv wn=1.2 wp=3
 xbb mb yb vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
 .ends sinpa_clkgen_driver
@@ -67,19 +63,14 @@ xbb mb yb vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
 * which then spreads with RC rather than with the gate delay.
 .subckt sinpa_clkgen_phase start ph phb phe pheb sel vdd vss
 
-* early tap 43 fF, late tap 70 fF, for a 0.7 ns lead and a 1.7 ns gap at tt
-* The rising edge of y, and so the gap, runs through the late tap too, where the receiver's trip near
-* the supply spreads it widely over the corners. Both taps are therefore small, and only their
-* difference of 27 fF sets the lead.
-xearly start x vdd vss sinpa_clkgen_delay side=4.5
-xlate start y vdd vss sinpa_clkgen_delay side=5.78
-
-* tap gates, sized for about 20 fF of wiring on en and pn
-xearlygate x y en vdd vss sinpa_clkgen_nand wn=1.5 wp=2
-xlategate y vdd pn vdd vss sinpa_clkgen_nand wn=1.5 wp=2
+* early tap 82 fF, late tap 112 fF, for a 0.7 ns lead and a 1.7 ns gap at tt
+xearly start x vdd vss sinpa_clkgen_delay side=6.25
+xlate start y vdd vss sinpa_clkgen_delay side=7.33
+xearlygate x y en vdd vss sinpa_clkgen_nand
+xlategate y vdd pn vdd vss sinpa_clkgen_nand
 
 * balance the loads of x and en against y and pn
-xloadx x vdd spare1 vdd vss sinpa_clkgen_nand wn=1.5 wp=2
+xloadx x vdd spare1 vdd vss sinpa_clkgen_nand
 xloaden en spare2 vdd vss sinpa_clkgen_pass
 xloadsel spare2 spare3 vdd vss sinpa_clkgen_inv wn=0.42 wp=1
 
