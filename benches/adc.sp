@@ -77,11 +77,13 @@ shold track held hold_control 0 hold_switch
 .model hold_switch sw(vt=0 vh=0.01 ron=100 roff=1e15)
 chold held 0 10f
 
-* Copy the held value into a second hold while clk is high, so the code changes once a period. A code that
-* followed the tracking value switched many times a period, and those steps cost about 15% of the run in
-* extra Newton iterations.
+* Copy the held value through a buffer into a second hold while clk is high, so the code changes once a
+* period. A code that followed the tracking value switched many times a period, and those steps cost about
+* 15% of the run in extra Newton iterations. Without the buffer the two holds shared their charge, and the
+* weights read 7.5% low.
+ebuffer buffered 0 held 0 1
 bcopy_control copy_control 0 v = v(clk_source) - 0.5 * v(vdd)
-scopy held frozen copy_control 0 hold_switch
+scopy buffered frozen copy_control 0 hold_switch
 cfrozen frozen 0 10f
 bcode code 0 v = max(0, min(255, floor((v(frozen) + 0.6) * 256 / 1.2)))
 bbit0 bit0 0 v = floor(v(code) / 1) - 2 * floor(v(code) / 2)
@@ -140,6 +142,9 @@ boutcm outcm 0 v = (v(resp) + v(resn)) / 2
 
 .control
 save clk clkq rstn done dout w1 w2 vind resd outcm i(vsupply)
+* Allow twice the truncation error that XSPICE devices leave (trtol 1). With the frozen code, runs at tt
+* with and without it gave the same cycles, weights, slope and ramp error, and powers 0.03% apart.
+set xtrtol=2
 tran 1n 8.2u 0 2n
 set wr_singlescale
 set wr_vecnames

@@ -246,12 +246,18 @@ Clock generator resistor read 6% high
    device that is drawn.
 
 Clock generator out of its windows on its extraction
-   The drawn clock generator's routes put 10 to 30 fF on every internal node, against 5 to 10 fF of estimates
-   on its outputs before. On its extraction the non-overlap gaps grow to 4.14 and 4.08 ns at ss_cold (1 to 3
-   ns allowed) and the early-phase leads to 1.26 and 1.39 ns at ss_hot (0.5 to 1 ns allowed), and the leads
-   of the two phases differ by 0.09 to 0.12 ns. The spread of the lead over the corners (0.75 to 1.39 ns) is
-   wider than its window, so a change of the delay capacitors alone cannot mend it. It is not mended yet,
-   and signoff/sinpa.toml simulates the clock generator, bias generator and sub-ADC from their schematics.
+   Once drawn, the clock generator missed its windows: gaps of 4.14 and 4.08 ns at ss_cold (1 to 3 ns
+   allowed) and leads of 1.26 and 1.39 ns at ss_hot (0.5 to 1 ns allowed). The channel router put 10 to 30
+   fF on every internal node, and more on the late tap's RC node (19 fF) and on pn (31 fF) than on their
+   early counterparts. That load fell on minimum-size gates and on the late tap's rising RC, whose receiver
+   switches near the supply and spreads widely over the corners. A redraw with each phase as two identical
+   taps in signal order, gates sized for the wiring and smaller delay capacitors (43 and 70 fF) met both
+   windows on the extraction at every corner (gaps 1.36 to 2.87 ns, leads 0.504 to 0.972 ns), but the
+   schematic then fell under 1 ns of gap at ff. In the memory bench at tt on that extraction, one channel's
+   stage 2 also took its comparator's code instead of the forced zero for one cycle, which the schematic of
+   the same netlist and the earlier drawing did not do. The redraw was reverted, and signoff/sinpa.toml
+   simulates the clock generator from its schematic until the wiring's share of the gap and the sub-ADC's
+   force timing are mended.
 
 Converter bench
 ---------------
@@ -288,6 +294,12 @@ Cheaper time grids for the converter bench
    from 3417.9 to 3418.5 codes per volt, so it was not adopted. KLU saved nothing on this deck. A shorter
    power-up (0.5 us ramp, reset released 0.5 us later) saved 7%.
 
+
+Second bench hold shared its charge
+   A second hold that copies the held value while clk is high, so that the code changes once a period, cut
+   a 2 us run at tt on the schematic from 337 to 280 CPU seconds. Connected straight to the first hold, it
+   shared charge with it, and the code took the mean of two samples: W1 236.75, W2 118 and a slope of 3063
+   codes per volt on the extracted core. The copy now goes through a buffer.
 
 Stage 2 gain 2.05 at ff_hot
    At ff_hot the stage 2 residue was 2.048 times its input and its DAC step 0.63 V, while stage 1 was exact

@@ -147,8 +147,10 @@ added the cases D1 to D8.
      - The adc bench was over its CPU budget, and its 8-bit code was latched while the back end's input
        still moved, so the time grid moved the ramp error by about 0.4 LSB.
      - medium
-     - A bench track-and-hold takes the back end's input as clk rises and the code is latched as ph1 rises.
-       The power-up is shorter. The README records the CPU time and what was tried.
+     - A bench track-and-hold takes the back end's input as clk rises, a buffered second hold freezes the
+       code once a period, and the code is latched as ph1 rises. With the code frozen, xtrtol=2 left every
+       converter figure but the power unchanged to six digits (power 0.03% apart) and is adopted. The
+       power-up is shorter. The README records the CPU time and what was tried.
      - adc at every corner.
    * - D8
      - The noise estimate's amplifier term was 3.6 times a hand estimate.

@@ -10,7 +10,8 @@ second residue and is a bench model here.
 
 The circuits are hand-written SPICE on the sky130A PDK, sized from gm/ID tables that `tools/gmid.py` makes
 from the PDK's models. The core (amplifier and both MDACs) is drawn by a gdstk script, and every bench
-simulates its extraction. The calibration and correction logic is synthesisable SystemVerilog and runs inside
+simulates its extraction. The bias generator, clock generator and sub-ADC are drawn with the same code, and
+the drawn core's settle row runs on all four extractions. The calibration and correction logic is synthesisable SystemVerilog and runs inside
 ngspice through d_cosim and Icarus Verilog.
 
 ## Block diagram
@@ -49,7 +50,9 @@ run of .ci/run in a fresh clone of commit 2396419, at the five corners of the si
 ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
 core (amplifier and both MDACs) is simulated from its capacitance-only extraction in amp_loop, settle,
 memory and adc. The bias generator, clock generator, sub-ADCs and comparators are schematics with
-junction areas. noise, and the first-stage CM figures and stack margins of
+junction areas. Since that run the SC CMFB reference of the amplifier has changed (see the design notes),
+so the memory row below comes from `signoff sim signoff/sinpa.toml memory --corner C` at each corner on
+the current design. noise, and the first-stage CM figures and stack margins of
 amp_loop, come from schematic copies of the core inside those decks, because those decks need the core's
 inner devices or a break inside it.
 
@@ -60,7 +63,8 @@ inner devices or a break inside it.
 | output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.4 / 104.0 | 95.7 / 95.5 | 97.4 / 96.9 | 107.2 / 106.8 | 104.4 / 104.0 |
 | first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 |
 | stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 |
-| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.136 / 0.025 | 0.385 / 0.024 | 0.400 / 0.016 | 0.136 / 0.030 | no figure |
+| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.133 / 0.026 | 0.474 / 0.024 | 0.415 / 0.014 | 0.138 / 0.030 | 0.173 / 0.029 |
+| output CM in the memory bench (V) | | 0.878 | 0.916 | 0.896 | 0.854 | 0.835 |
 | upper / lower sub-ADC threshold (mV), schematic | within 30 of +-150 | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 |
 | comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.91 / 0.00 | 1.47 / 0.00 | 1.21 / 0.00 | 0.74 / 0.00 | 0.84 / 0.00 |
 | non-overlap gaps 12 / 21 (ns), schematic | 1 to 3 | 1.68 / 1.68 | 2.57 / 2.57 | 2.30 / 2.30 | 1.23 / 1.23 | 1.15 / 1.15 |
@@ -69,18 +73,21 @@ inner devices or a break inside it.
 | input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 |
 
 The whole converter (adc bench) had not finished in that run when this page was written: its five corners
-take more than 37 CPU minutes each on the extracted core. Its figures at tt come from two runs of `signoff
-sim signoff/sinpa.toml adc --corner tt` in the same session, one on the schematic core and one on the
-extracted core drawn with the NMOS cascode-bias diode at its earlier length (L 2.5 um instead of 2.2 um):
+take more than 37 CPU minutes each on the extracted core. Its figures at tt come from runs of `signoff sim
+signoff/sinpa.toml adc --corner tt`: one on the schematic core, one on the extracted core drawn with the
+NMOS cascode-bias diode at its earlier length (L 2.5 um instead of 2.2 um), one on the extracted core as it
+was drawn at commit 2396419, and one on the extracted core with the resized SC CMFB reference (with the
+bias generator still on its schematic, and before xtrtol=2 was adopted):
 
-| figure | schematic core | extracted core | limit |
-|---|---|---|---|
-| calibration cycles, logic in d_cosim | 52 | 52 | at most 64 |
-| ramp error after calibration (LSB) | 0.54 | 0.50 | at most 2 |
-| ramp slope (codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.400 | 0.439 | |
-| power at 10 MS/s (mW) | 2.07 | 2.08 | at most 6 |
+| figure | schematic core | extracted, L 2.5 um | extracted, 2396419 | extracted, CMFB resized | limit |
+|---|---|---|---|---|---|
+| calibration cycles, logic in d_cosim | 52 | 52 | 52 | 52 | at most 64 |
+| ramp error after calibration (LSB) | 0.54 | 0.50 | 0.638 | 0.515 | at most 2 |
+| ramp slope (codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | 3399.7 | 3402.8 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | 254.5 / 127 | 255 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.400 | 0.439 | 0.439 | 0.437 | |
+| output common mode (V) | | | 0.868 | 0.894 | |
+| power at 10 MS/s (mW) | 2.07 | 2.08 | 2.08 | 2.07 | at most 6 |
 
 On the extracted core both weights are about 0.6% below nominal, from the summing nodes' wiring, and
 calibration takes that out of the ramp. The other corners of the converter on the extracted core are not
@@ -116,8 +123,9 @@ output at tt (memory bench). The offset is left to the stages' redundancy, and t
 rows hold with it.
 
 The settle row of signoff/sinpa_core.toml (core_stage1_settling) takes the bias, the phases and the DAC
-selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are drawn as the next section describes.
-With those three on their schematics and the core extracted, the row is met at every corner.
+selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are drawn as the next section describes, and
+simulates all four extractions. `signoff sim signoff/sinpa_core.toml settle --corner C` gives 0.0001 mV at tt, 0.0013 mV at ss_cold and
+0.0565 mV at ff_hot (at most 1 mV).
 
 ### Bias, clock generator and sub-ADC
 
@@ -136,18 +144,27 @@ phase's delay resistors and capacitors in one row.
 | block | size | DRC, KLayout's PDK deck and Magic | LVS in netgen |
 |---|---|---|---|
 | sinpa_bias | 45.9 x 47.4 um (2,178 um2) | 0 errors | match, 24 devices and 3 ports |
-| sinpa_clkgen | 105.9 x 82.7 um (8,757 um2) | 0 errors | fails on the schematic's wire estimates |
-| sinpa_subadc | 60.8 x 170.9 um (10,391 um2) | 0 errors | fails on the schematic's wire estimates |
+| sinpa_clkgen | 105.9 x 82.7 um (8,757 um2) | 0 errors | match, 156 devices and 15 ports |
+| sinpa_subadc | 60.8 x 170.9 um (10,391 um2) | 0 errors | match, 162 devices and 16 ports |
 
-The figures come from `signoff run signoff/sinpa_core.toml --only drawn`. The schematics of
-sinpa_clkgen, sinpa_subadc and sinpa_comparator still hold their estimated wire capacitors (cwph1 and
-the like), which no layout can match, so the LVS check fails on those two blocks. `signoff extract
-signoff/sinpa_core.toml CELL` matches every device and port of both, 156 in the clock generator and 162
-in the sub-ADC.
+The figures come from `signoff run signoff/sinpa_core.toml --only drawn,lock`. The blocks' schematics hold
+no wire estimates, and the routes between the blocks are estimated in sinpa_frontend. The clock
+generator's delay resistor is res_high_po_0p69 in the schematic, the device that Magic extracts.
 
-Note that Magic extracts a 0.69 um wide high-resistance poly resistor as res_high_po_0p69, whose model
-gives 20.55 kohm at tt for the clock generator's delay resistor (l = 41 um), against 19.38 kohm for the
-schematic's res_high_po of the same size.
+signoff/sinpa.toml simulates the bias generator from its extraction in every bench (bias_startup gives
+20.33, 15.18 and 30.15 uA at tt, ss_cold and ff_hot). On their extractions the other two blocks miss their
+own rows, so signoff/sinpa.toml still simulates the clock generator and sub-ADC from their schematics, and
+signoff/pending lists them. Their figures come from `signoff sim` runs of the clkgen and subadc benches
+with the three blocks extracted:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| non-overlap gaps 12 / 21 (ns) | 1 to 3 | 2.72 / 2.68 | 4.14 / 4.08 | 3.77 / 3.72 | 1.99 / 1.96 | 1.93 / 1.90 |
+| early-phase leads 1 / 2 (ns) | 0.5 to 1 | 0.972 / 1.059 | 1.043 / 1.141 | 1.264 / 1.385 | 0.749 / 0.813 | 0.906 / 0.986 |
+| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 139.5 / -133.5 | | | | |
+
+The clock generator's routes put 10 to 30 fF on every internal node, and the spread of its lead over the
+corners is wider than its window.
 
 ## Mismatch
 
@@ -258,24 +275,25 @@ machine carried four to eight other simulations, which lengthens a run by up to 
 
 | bench | CPU time | budget |
 |---|---|---|
-| amp_loop, extracted core | about 3 min | 1 min, missed |
-| settle, extracted core | about 4.7 min | 3 min, missed |
-| memory, extracted core | about 2 min | |
+| amp_loop, extracted core | 167 s (at ff_hot) | 1 min, missed |
+| settle, extracted core, bias, clock generator and sub-ADC (signoff/sinpa_core.toml) | 380 s | 3 min, missed |
+| memory, extracted core | 193 s | |
 | noise (schematic copies) | about 42 s | |
-| subadc, one sample | about 45 s | |
+| subadc, one sample, schematic / extracted | about 45 s / 115 s | |
+| clkgen, extracted | 76 s | |
 | bias_startup | about 3 s | |
-| adc, schematic core | 27 min (1624 s) | 10 min, missed |
-| adc, extracted core | 29 min (1729 s) | 10 min, missed |
+| adc, extracted core | 2229 s (37 min) | 10 min, missed |
 
-The adc bench now runs 8.2 us instead of 9.4 us, with a 0.5 us supply ramp and reset released 0.5 us
-later, which saved 7%. xtrtol=2 saved 14% at tt but moved the ramp error from 0.544 to 0.497 LSB and the
-slope from 3417.9 to 3418.5 codes per volt, so it was not adopted. KLU saved nothing. The extracted core
-adds 1,250 lines of parasitic capacitors to every deck, which makes amp_loop six times slower than on the
-schematic.
+The adc figure is from the run with the resized CMFB reference in the Results, with the bench's second
+hold and before xtrtol=2. The second hold lets the back-end code change once a period and cut a 2 us run
+on the schematic from 337 to 280 CPU seconds. With the code frozen so, xtrtol=2 left the calibration
+cycles, weights, slope and ramp error of a whole run at tt unchanged to six digits (2396419's extracted
+core: 0.638235 LSB both times) and moved the power from 2.07647 to 2.07703 mW, and it cut the run's
+analysis time from 2259 to 1926 s, so the bench now uses it. KLU made the extracted adc deck slower
+(a 2 us run went from 555 to over 830 CPU seconds). The extracted core has 482 devices, against 160 in the
+schematic, because Magic extracts every finger as its own device.
 
-In the run of .ci/run in a fresh clone on 8 cores that the Results name, `signoff run
-signoff/sinpa_core.toml` took 653 s of wall time and ended SIGNOFF OPEN (DRC, LVS and extraction passed,
-and the settle row is open as described above). `signoff run signoff/sinpa.toml` had run for 50 minutes
-when this page was written, with the five adc corners still simulating, so the whole script is well above
-the aim of 30 minutes and the limit of 45. The memory bench printed no figure at ff_hot, where the output
-common mode of the extracted core sits 107 mV below vcm, and both memory rows stand in signoff/pending.
+The run of .ci/run that checked the commits before this change passed in 5973 s of wall time on 8 cores,
+twice the limit of 45 minutes and three times the aim of 30. The adc bench's five corners on the extracted
+core dominate it, followed by the 60 mismatch samples of the sub-ADC and the planted faults, which rerun
+amp_loop and memory at every corner once the other checks have ended.

@@ -69,9 +69,12 @@ gain at -0.6, 0 and +0.6 V differential output.
 | first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 | at least 45 |
 | loop crossover, stage 1 (MHz) | 92.4 | 69.2 | 73.0 | 115.7 | 121.0 |  |
 | stage 1 settling error (mV) | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.136 / 0.025 | 0.385 / 0.024 | 0.400 / 0.016 | 0.136 / 0.030 | no figure | at most 0.5 |
+| memory, stage 1 / stage 2 (mV) | 0.133 / 0.026 | 0.474 / 0.024 | 0.415 / 0.014 | 0.138 / 0.030 | 0.173 / 0.029 | at most 0.5 |
+| output common mode in the memory bench (V) | 0.878 | 0.916 | 0.896 | 0.854 | 0.835 | |
 | input-referred noise (LSB rms), schematic copy | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 | at most 0.4 (stretch) |
 
+The memory and common-mode figures come from `signoff sim signoff/sinpa.toml memory --corner C` on the
+extracted core after the SC CMFB reference was resized, and the other figures from the run named above.
 The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
 periodic noise analysis.
 
