@@ -459,7 +459,9 @@ class Channels:
         return slots
 
 
-def route_and_write(items, cells, name, ports, out, channels=None):
+def route_and_write(items, cells, name, ports, out, channels=None, matched=(), lengthen=None):
+    # matched lists groups of nets whose tracks are drawn to one length in every channel, and
+    # lengthen gives a net's row and extra track length in um there
     channels = channels or Channels()
     nrows = max(it["row"] for it in items) + 1
 
@@ -511,6 +513,24 @@ def route_and_write(items, cells, name, ports, out, channels=None):
         for r in rows_of[net]:
             lo, hi = spans[r].get(net, (x, x))
             spans[r][net] = (min(lo, x), max(hi, x))
+
+    # draw matched tracks to one length, growing each away from its group
+    for r in range(nrows):
+        for group in matched:
+            found = [net for net in group if net in spans[r]]
+            if len(found) < 2:
+                continue
+            longest = max(spans[r][n][1] - spans[r][n][0] for n in found)
+            centre = sum(sum(spans[r][n]) / 2 for n in found) / len(found)
+            for net in found:
+                lo, hi = spans[r][net]
+                extra = longest - (hi - lo)
+                spans[r][net] = (lo - extra, hi) if lo + hi < 2 * centre else (lo, hi + extra)
+    for net, (r, extra) in (lengthen or {}).items():
+        lo, hi = spans[r][net]
+        partner = [n for group in matched if net in group for n in group if n != net]
+        left = partner and sum(spans[r][partner[0]]) > lo + hi
+        spans[r][net] = (lo - extra, hi) if left else (lo, hi + extra)
     slots = {r: channels.pack(spans[r]) for r in range(nrows)}
 
     # stack the rows with a channel above each

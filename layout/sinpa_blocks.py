@@ -74,15 +74,22 @@ def comparator(parts, instance):
     def pick(*names):
         return picker(parts)(*[f"{instance}.{name}" for name in names])
 
-    # Interleave the input and reference pairs in two rows on one centre. The latch and its
-    # drivers are mirrored about the middle, where the tail sits.
+    # Set each side's pair halves next to each other (xa, xa, xb, xb above xb, xb, xa, xa), so
+    # that both pairs keep one centre and the two drain nodes get tracks of one shape. The
+    # precharge of xa and xb sits in the latch row to keep those nodes off the upper rows.
     return [
-        [f"{instance}.{name}#0" for name in ("xin1", "xin2", "xref1", "xref2")],
-        [f"{instance}.{name}#1" for name in ("xref2", "xref1", "xin2", "xin1")],
-        pick("xlp1", "xln1", "xtail", "xln2", "xlp2"),
-        pick("xpa", "xpxa", "xsap", "xsan", "xsbn", "xsbp", "xpxb", "xpb"),
+        [f"{instance}.{name}#0" for name in ("xin1", "xref2", "xin2", "xref1")],
+        [f"{instance}.{name}#1" for name in ("xin2", "xref1", "xin1", "xref2")],
+        pick("xpxa", "xlp1", "xln1", "xtail", "xln2", "xlp2", "xpxb"),
+        pick("xpa", "xsap", "xsan", "xsbn", "xsbp", "xpb"),
         pick("xrp1", "xrp2", "xrn1", "xrn2", "xsn1", "xsn2", "xsp1", "xsp2"),
     ]
+
+
+def matched_nets(instance):
+    # pair the two sides of a comparator
+    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in (("xa", "xb"), ("oa", "ob"),
+                                                                  ("sa", "sb"))]
 
 
 def subadc_plan(parts):
@@ -115,6 +122,26 @@ def pairs(rows):
     return [(rows[k], rows[k + 1] if k + 1 < len(rows) else []) for k in range(0, len(rows), 2)]
 
 
+def latch_channels(instances):
+    # Stack each channel so that both sides of the latch see the same neighbours: xa and xb on
+    # top above a supply, oa and ob between vss and vdd, and the clock and the ladder taps at the
+    # bottom, away from the latch nodes.
+    def nets(*names):
+        return {f"{i}_{name}" for i in instances for name in names}
+
+    return draw.Channels(order=((), nets("tail"), {"vss"}, nets("oa"), nets("ob"), {"vdd"},
+                                nets("xa", "xb"), nets("sa", "sb")))
+
+
+MATCHED = {"sinpa_subadc": matched_nets("xhi") + matched_nets("xlo")}
+CHANNELS = {"sinpa_subadc": latch_channels(("xhi", "xlo"))}
+
+# The latch keeps some unequal coupling (ob beside vdd, oa nearer xa), which lowered both thresholds
+# by 6 to 12 mV on the extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on
+# xhi_xa, 0.5 fF on xlo_xa) bring them back within 1 mV of the schematic. Resize these after any
+# change to the comparator's plan or channels, because each 0.1 fF moves a threshold by about 1.2 mV.
+LENGTHEN = {"sinpa_subadc": {"xhi_xa": (3, 9.4), "xlo_xa": (3, 5.9)}}
+
 BLOCKS = {
     "sinpa_bias": (("sinpa_bias.spice",), bias_plan, ("A",)),
     "sinpa_clkgen": (("sinpa_clkgen.spice",), clkgen_plan, ("L", "C", "R")),
@@ -138,7 +165,8 @@ def draw_block(name):
     rows = draw.spill(plan(parts), parts, order[0])
     items = draw.place(rows, parts, cells, order=order)
     out = os.path.join(draw.ROOT, "build", "gds", f"{name}.gds")
-    draw.route_and_write(items, cells, name, ports, out)
+    draw.route_and_write(items, cells, name, ports, out, channels=CHANNELS.get(name),
+                         matched=MATCHED.get(name, ()), lengthen=LENGTHEN.get(name))
 
 
 def main():
