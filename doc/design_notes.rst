@@ -245,6 +245,22 @@ Clock generator resistor read 6% high
    resistor where res_high_po at W 0.69 um gave 19.38 kohm. The schematic now names res_high_po_0p69, the
    device that is drawn.
 
+Sub-ADC thresholds moved inwards on the extraction
+   On its first extraction at tt the sub-ADC's thresholds read +139.5 / -133.5 mV, against +-148.5 mV on the
+   schematic. The cause was unequal wiring on each comparator's own latch nodes, not kickback into the
+   ladder: xa carried up to 1.35 fF more than xb, and oa and ob had different neighbours. At about 12 mV per
+   femtofarad, that moves a threshold by 15 mV. The comparators are now drawn with each side's pair halves
+   side by side, matched track lengths and the same neighbours for both sides, and a short extra length on
+   each xa track, sized on the extraction, balances the coupling that remains. It must be sized again after
+   any change to the comparator's layout (0.1 fF is about 1.2 mV). The extracted thresholds are within 3 mV
+   of the schematic at every corner.
+
+Sub-ADC code errors on the extraction at ss
+   The extracted sub-ADC's bench counts 11 code errors at ss_cold and 8 at ss_hot, with a code delay of about
+   0.9 ns against 0.21 ns on the schematic, which counts none. The earlier drawing gave the same count, so
+   the wiring of the encoder and the DAC drivers is the likely cause. It is not mended yet, and
+   signoff/sinpa.toml simulates the sub-ADC from its schematic.
+
 Clock generator out of its windows on its extraction
    Once drawn, the clock generator missed its windows: gaps of 4.14 and 4.08 ns at ss_cold (1 to 3 ns
    allowed) and leads of 1.26 and 1.39 ns at ss_hot (0.5 to 1 ns allowed). The channel router put 10 to 30

@@ -145,7 +145,7 @@ phase's delay resistors and capacitors in one row.
 |---|---|---|---|
 | sinpa_bias | 45.9 x 47.4 um (2,178 um2) | 0 errors | match, 24 devices and 3 ports |
 | sinpa_clkgen | 105.9 x 82.7 um (8,757 um2) | 0 errors | match, 156 devices and 15 ports |
-| sinpa_subadc | 60.8 x 170.9 um (10,391 um2) | 0 errors | match, 162 devices and 16 ports |
+| sinpa_subadc | 62.6 x 171.7 um (10,757 um2) | 0 errors | match, 162 devices and 16 ports |
 
 The figures come from `signoff run signoff/sinpa_core.toml --only drawn,lock`. The blocks' schematics hold
 no wire estimates, and the routes between the blocks are estimated in sinpa_frontend. The clock
@@ -161,10 +161,15 @@ with the three blocks extracted:
 |---|---|---|---|---|---|---|
 | non-overlap gaps 12 / 21 (ns) | 1 to 3 | 2.72 / 2.68 | 4.14 / 4.08 | 3.77 / 3.72 | 1.99 / 1.96 | 1.93 / 1.90 |
 | early-phase leads 1 / 2 (ns) | 0.5 to 1 | 0.972 / 1.059 | 1.043 / 1.141 | 1.264 / 1.385 | 0.749 / 0.813 | 0.906 / 0.986 |
-| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 139.5 / -133.5 | | | | |
+| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -148.5 | 148.5 / -145.5 | 151.5 / -148.5 |
+| sub-ADC code errors in its bench | | 0 | 11 | 8 | not read | not read |
 
 The clock generator's routes put 10 to 30 fF on every internal node, and the spread of its lead over the
-corners is wider than its window.
+corners is wider than its window. Each comparator is drawn with its two sides' tracks matched, and a short
+extra length on one latch node balances the coupling that remains, which brought the extracted thresholds
+from 139.5 / -133.5 mV at tt to within 3 mV of the schematic. Ten mismatch samples at ss_cold on the
+extraction gave 133.5 to 166.5 mV and -157.5 to -130.5 mV. The sub-ADC's bench still counts code errors
+at ss on the extraction, with the code arriving about 0.9 ns after the latch clock instead of 0.21 ns.
 
 ## Mismatch
 
