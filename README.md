@@ -46,52 +46,48 @@ ngspice through d_cosim and Icarus Verilog.
 ## Results
 
 Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in a
-run of .ci/run in a fresh clone of commit 2396419, at the five corners of the sign-off configuration (tt;
+run of .ci/run in a fresh clone of commit 7431ea9, at the five corners of the sign-off configuration (tt;
 ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
-core (amplifier and both MDACs) is simulated from its capacitance-only extraction in amp_loop, settle,
-memory and adc. The bias generator, clock generator, sub-ADCs and comparators are schematics with
-junction areas. Since that run the SC CMFB reference of the amplifier has changed (see the design notes),
-so the memory row below comes from `signoff sim signoff/sinpa.toml memory --corner C` at each corner on
-the current design. noise, and the first-stage CM figures and stack margins of
+core (amplifier and both MDACs) and the bias generator are simulated from their capacitance-only
+extractions in every bench. The clock generator, sub-ADCs and comparators are schematics with junction
+areas (see Drawn core for their extractions). noise, and the first-stage CM figures and stack margins of
 amp_loop, come from schematic copies of the core inside those decks, because those decks need the core's
 inner devices or a break inside it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 72.3 / 72.3 | 67.3 / 67.2 | 66.9 / 66.9 | 73.1 / 73.1 | 64.4 / 64.4 |
-| differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 77.0 / 81.8 | 73.3 / 80.2 | 74.3 / 80.2 | 76.5 / 81.5 | 73.8 / 79.9 |
-| output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.4 / 104.0 | 95.7 / 95.5 | 97.4 / 96.9 | 107.2 / 106.8 | 104.4 / 104.0 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 |
-| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 |
-| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.133 / 0.026 | 0.474 / 0.024 | 0.415 / 0.014 | 0.138 / 0.030 | 0.173 / 0.029 |
-| output CM in the memory bench (V) | | 0.878 | 0.916 | 0.896 | 0.854 | 0.835 |
+| amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 |
+| differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 |
+| output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 |
+| stage 1 settling error (mV) | at most 1 | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 |
+| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0002 | 0.0011 | 0.0323 | 0.0006 | 0.0567 |
+| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 |
+| output CM in the memory bench (V) | | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 |
 | upper / lower sub-ADC threshold (mV), schematic | within 30 of +-150 | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 |
-| comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.91 / 0.00 | 1.47 / 0.00 | 1.21 / 0.00 | 0.74 / 0.00 | 0.84 / 0.00 |
-| non-overlap gaps 12 / 21 (ns), schematic | 1 to 3 | 1.68 / 1.68 | 2.57 / 2.57 | 2.30 / 2.30 | 1.23 / 1.23 | 1.15 / 1.15 |
-| early-phase leads 1 / 2 (ns), schematic | 0.5 to 1 | 0.712 / 0.710 | 0.774 / 0.775 | 0.959 / 0.959 | 0.522 / 0.522 | 0.639 / 0.641 |
-| bias current after power-up (uA) / start time (us), schematic | at least 5 / at most 10 | 19.95 / 0.00 | 14.82 / 0.00 | 18.90 / 0.00 | 21.64 / 0.00 | 29.11 / 0.00 |
-| input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 |
+| comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.88 / 0 | 1.43 / 0 | 1.17 / 0 | 0.72 / 0 | 0.82 / 0 |
+| non-overlap gaps 12 / 21 (ns), schematic | 1 to 3 | 1.67 / 1.67 | 2.56 / 2.56 | 2.28 / 2.28 | 1.22 / 1.22 | 1.15 / 1.15 |
+| early-phase leads 1 / 2 (ns), schematic | 0.5 to 1 | 0.712 / 0.710 | 0.774 / 0.774 | 0.958 / 0.960 | 0.522 / 0.522 | 0.641 / 0.640 |
+| bias current after power-up (uA) / start time (us) | at least 5 / at most 10 | 20.33 / 0.00 | 15.18 / 0.00 | 19.14 / 0.00 | 22.19 / 0.00 | 30.15 / 0.00 |
+| input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 |
 
-The whole converter (adc bench) had not finished in that run when this page was written: its five corners
-take more than 37 CPU minutes each on the extracted core. Its figures at tt come from runs of `signoff sim
-signoff/sinpa.toml adc --corner tt`: one on the schematic core, one on the extracted core drawn with the
-NMOS cascode-bias diode at its earlier length (L 2.5 um instead of 2.2 um), one on the extracted core as it
-was drawn at commit 2396419, and one on the extracted core with the resized SC CMFB reference (with the
-bias generator still on its schematic, and before xtrtol=2 was adopted):
+The drawn core config is signoff/sinpa_core.toml, whose settle bench simulates the extracted core, bias
+generator, clock generator and sub-ADCs together.
 
-| figure | schematic core | extracted, L 2.5 um | extracted, 2396419 | extracted, CMFB resized | limit |
-|---|---|---|---|---|---|
-| calibration cycles, logic in d_cosim | 52 | 52 | 52 | 52 | at most 64 |
-| ramp error after calibration (LSB) | 0.54 | 0.50 | 0.638 | 0.515 | at most 2 |
-| ramp slope (codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | 3399.7 | 3402.8 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | 254.5 / 127 | 255 / 127 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.400 | 0.439 | 0.439 | 0.437 | |
-| output common mode (V) | | | 0.868 | 0.894 | |
-| power at 10 MS/s (mW) | 2.07 | 2.08 | 2.08 | 2.07 | at most 6 |
+The whole converter (adc bench), calibrated from power-up and converting a 16-step ramp, in the same run:
 
-On the extracted core both weights are about 0.6% below nominal, from the summing nodes' wiring, and
-calibration takes that out of the ramp. The other corners of the converter on the extracted core are not
-recorded here.
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| calibration cycles, logic in d_cosim | at most 64 (tt) | 52 | 52 | 52 | 52 | 52 |
+| ramp error after calibration (LSB) | at most 2 | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 |
+| ramp slope (codes per volt, ideal 3413.3) | within 2% | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 |
+| W1 / W2 after calibration (back-end LSB) | within 5% of 256 / 128 | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 |
+| largest residue during calibration (V) | | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 |
+| output common mode (V) | | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 |
+| power at 10 MS/s (mW) | at most 6 (tt) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 |
+
+On the extracted core both weights are 0.4% to 1.6% below nominal, from the summing nodes' wiring, and
+calibration takes that out of the ramp.
 
 ## Drawn core
 
@@ -269,11 +265,12 @@ The planted faults each turn a passing row into a failing one:
 
 | fault | patch | row it fails |
 |---|---|---|
-| compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (about -84 degrees at tt) |
-| comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-148.5 mV at tt) |
-| outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.85 mV at tt) |
+| compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (-79.9 to -91.9 degrees) |
+| comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV) |
+| outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.50 to 5.57 mV) |
 
-The figures in brackets are from runs of the patched copies at tt in this session.
+The figures in brackets are the ranges over the five corners in the faults check of the run that the
+Results name.
 
 These are benchmarks, not timed tests. User CPU time of one run at tt on one thread, measured while the
 machine carried four to eight other simulations, which lengthens a run by up to about twice:
@@ -298,7 +295,11 @@ analysis time from 2259 to 1926 s, so the bench now uses it. KLU made the extrac
 (a 2 us run went from 555 to over 830 CPU seconds). The extracted core has 482 devices, against 160 in the
 schematic, because Magic extracts every finger as its own device.
 
-The run of .ci/run that checked the commits before this change passed in 5973 s of wall time on 8 cores,
-twice the limit of 45 minutes and three times the aim of 30. The adc bench's five corners on the extracted
-core dominate it, followed by the 60 mismatch samples of the sub-ADC and the planted faults, which rerun
-amp_loop and memory at every corner once the other checks have ended.
+The run of .ci/run in a fresh clone of commit 7431ea9 that the Results name passed in 4349 s of wall time
+on 8 cores: `signoff run signoff/sinpa.toml` took 4183 s (3630 s of spec rows, then 551 s of planted
+faults) and ended SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run
+signoff/sinpa_core.toml` took 854 s and ended SIGNOFF PASS. That is well above the limit of 45 minutes and
+the aim of 30. The adc bench's five corners on the extracted core dominate it (about 35 CPU minutes each
+with eight simulations sharing the machine), followed by the 60 mismatch samples of the sub-ADC and the
+planted faults, which rerun amp_loop and memory at every corner once the other checks have ended. The run
+before, on the commits ahead of the drawn blocks, took 5973 s.

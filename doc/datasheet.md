@@ -8,9 +8,9 @@ the output.
 
 Every figure here was simulated in ngspice with the PDK's models at the five corners of the sign-off
 configuration, in one run of `signoff run signoff/sinpa.toml` on the committed netlists (the run of
-continuous integration that the README names). The core (amplifier and both MDACs) is drawn, and the
-converter, amplifier, settling and memory figures come from its capacitance-only extraction. The bias
-generator, clock generator, sub-ADCs and comparators are schematics. The noise figure and the first-stage
+continuous integration at commit 7431ea9 that the README names). The core (amplifier and both MDACs) and
+the bias generator are drawn, and every figure comes from their capacitance-only extractions. The clock
+generator, sub-ADCs and comparators are drawn too, but are simulated here from their schematics. The noise figure and the first-stage
 common-mode margins come from schematic copies of the core. Mismatch is simulated for the sub-ADC
 thresholds only, with 30 fixed seeds at tt and ss_cold.
 
@@ -27,20 +27,15 @@ thresholds only, with 30 fixed seeds at tt and ss_cold.
 The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
 back end (adc bench).
 
-Its figures at tt come from two runs of `signoff sim signoff/sinpa.toml adc --corner tt`, one on the
-schematic core and one on the extracted core drawn with the NMOS cascode-bias diode at L 2.5 um instead of
-2.2 um. The other corners of the converter on the extracted core were not finished when this datasheet
-was written.
-
-| figure | tt, schematic core | tt, extracted core | limit |
-|---|---|---|---|
-| calibration, clkq cycles from reset release to cal_done | 52 | 52 | at most 64 |
-| ramp error from the best-fit line (LSB) | 0.54 | 0.50 | at most 2 |
-| ramp slope (dout codes per volt, ideal 3413.3) | 3417.9 | 3396.7 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 256 / 128 | 254.5 / 127 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.400 | 0.439 | |
-| output common mode at reset release (V) | 0.868 | 0.868 | |
-| power from vdd over the ramp (mW) | 2.07 | 2.08 | at most 6 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
+| ramp error from the best-fit line (LSB) | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 | at most 2 |
+| ramp slope (dout codes per volt, ideal 3413.3) | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 | |
+| output common mode at reset release (V) | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 | |
+| power from vdd over the ramp (mW) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 | at most 6 (tt) |
 
 The power excludes the ladder and DAC currents, which the bench references supply.
 
@@ -48,7 +43,7 @@ The power excludes the ladder and DAC currents, which the bench references suppl
 
 The plot shows the differential amplifier output at the end of each half period from reset release to
 cal_done at tt, from the first schematic of the front end. Each setting holds for six conversions. No
-residue exceeds 0.4 V there; on the extracted core the largest is 0.439 V, because of its offset.
+residue exceeds 0.4 V there; on the extracted core the largest is 0.437 V at tt, because of its offset.
 
 ![Calibrated ramp](ramp.png)
 
@@ -63,18 +58,16 @@ gain at -0.6, 0 and +0.6 V differential output.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.3 / 72.3 | 67.3 / 67.2 | 66.9 / 66.9 | 73.1 / 73.1 | 64.4 / 64.4 | at least 60 |
-| phase margin, stage 1 / stage 2 (deg) | 77.0 / 81.8 | 73.3 / 80.2 | 74.3 / 80.2 | 76.5 / 81.5 | 73.8 / 79.9 | at least 55 |
-| output CM phase margin, stage 1 / stage 2 (deg) | 104.4 / 104.0 | 95.7 / 95.5 | 97.4 / 96.9 | 107.2 / 106.8 | 104.4 / 104.0 | at least 45 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.7 / 86.8 | 84.8 / 84.7 | 82.2 / 81.6 | 88.1 / 86.9 | 81.7 / 80.8 | at least 45 |
-| loop crossover, stage 1 (MHz) | 92.4 | 69.2 | 73.0 | 115.7 | 121.0 |  |
-| stage 1 settling error (mV) | 0.0001 | 0.0005 | 0.0002 | 0.0000 | 0.0477 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.133 / 0.026 | 0.474 / 0.024 | 0.415 / 0.014 | 0.138 / 0.030 | 0.173 / 0.029 | at most 0.5 |
-| output common mode in the memory bench (V) | 0.878 | 0.916 | 0.896 | 0.854 | 0.835 | |
-| input-referred noise (LSB rms), schematic copy | 0.254 | 0.193 | 0.243 | 0.264 | 0.316 | at most 0.4 (stretch) |
+| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 | at least 60 |
+| phase margin, stage 1 / stage 2 (deg) | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 | at least 55 |
+| output CM phase margin, stage 1 / stage 2 (deg) | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 | at least 45 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 | at least 45 |
+| loop crossover, stage 1 (MHz) | 93.7 | 70.8 | 73.6 | 118.1 | 123.5 |  |
+| stage 1 settling error (mV) | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
+| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 | at most 0.5 |
+| output common mode in the memory bench (V) | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 | |
+| input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
 
-The memory and common-mode figures come from `signoff sim signoff/sinpa.toml memory --corner C` on the
-extracted core after the SC CMFB reference was resized, and the other figures from the run named above.
 The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
 periodic noise analysis.
 
@@ -82,7 +75,7 @@ periodic noise analysis.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| reference current after power-up (uA) | 20.0 | 14.8 | 18.9 | 21.6 | 29.1 | at least 5 |
+| reference current after power-up (uA) | 20.3 | 15.2 | 19.1 | 22.2 | 30.2 | at least 5 |
 | start time after the supply reaches 90% (us) | 0 | 0 | 0 | 0 | 0 | at most 10 |
 
 The start time is 0 because the current is already within 5% of its final value when the supply reaches
