@@ -1,0 +1,1 @@
+"""Sinpa behavioural model."""
