@@ -1,6 +1,7 @@
 * Sinpa converter from power-up: calibration, then a ramp
 
 .include ../ip/sinpa_frontend.spice
+.include ../ip/sinpa_routes.spice
 .include ../ip/sinpa_core.spice
 .include ../ip/sinpa_subadc.spice
 

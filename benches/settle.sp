@@ -8,6 +8,7 @@
 .include ../ip/sinpa_subadc.spice
 .include ../ip/sinpa_bias.spice
 .include ../ip/sinpa_clkgen.spice
+.include ../ip/sinpa_routes.spice
 
 * one channel as in sinpa_frontend, with its own supply, references, bias, clocks and loads
 .subckt channel vinp_source vinn_source clk_source f2p_source f2m_source outp outn
@@ -51,6 +52,10 @@ xsub2 vdd 0 outp outn refp refn lat2 ph2 force2 f2p f2m d2p d2m d2z hi2 lo2 sinp
 * core with the output joined to the MDAC side and the CMFB closed
 xcore vdd 0 vinp vinn refp refn vcm vcmi ibias outp outn outp outn cmg cmg d1p d1m d1z d2p d2m d2z
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 sinpa_core
+
+* routes between the blocks, as in the top level
+xroutes 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 d1p d1m d1z d2p d2m d2z
++ sinpa_routes
 
 * back end input, two units a side sampled in ph2 with the bottom plates opened first
 xbacknp outp ph2 backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

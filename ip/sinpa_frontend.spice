@@ -14,24 +14,8 @@ xsub2 vdd vss resp resn refp refn lat2 ph2 force2 f2p f2m d2p d2m d2z hi2 lo2 si
 xcore vdd vss vinp vinn refp refn vcm vcmi ibias resp resn resp resn cmg cmg d1p d1m d1z d2p d2m d2z
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 sinpa_core
 
-* top-level routes between the drawn blocks, estimated until the top level is drawn
-cwph1 ph1 vss 10f
-cwph1b ph1b vss 10f
-cwph1e ph1e vss 10f
-cwph1eb ph1eb vss 10f
-cwph2 ph2 vss 10f
-cwph2b ph2b vss 10f
-cwph2e ph2e vss 10f
-cwph2eb ph2eb vss 10f
-cwsel1 sel1 vss 5f
-cwsel2 sel2 vss 5f
-cwlat1 lat1 vss 5f
-cwlat2 lat2 vss 5f
-cwd1p d1p vss 10f
-cwd1m d1m vss 10f
-cwd1z d1z vss 10f
-cwd2p d2p vss 10f
-cwd2m d2m vss 10f
-cwd2z d2z vss 10f
+* routes between the drawn blocks, estimated until the top level is drawn
+xroutes vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 d1p d1m d1z d2p d2m d2z
++ sinpa_routes
 
 .ends sinpa_frontend
