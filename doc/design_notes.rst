@@ -326,3 +326,10 @@ Stage 2 gain 2.05 at ff_hot
    cannot see such an error, because its conversions repeat. A run with the pulses moved past the start of
    ph2 gave a stage 2 gain of 1.998 at ff_hot. The back end now takes its gate drive from the front end's
    own ph2, ph2b, ph2e and ph2eb, as its first stage would.
+
+Route estimates missing from two benches
+   When the route estimates between the blocks moved out of the clock generator's and sub-ADC's
+   schematics into the top level, settle and memory, which instantiate those blocks directly, were left
+   with no wiring on the phases, selects and latch clocks. The estimates now sit in their own cell,
+   sinpa_routes, which the top level and both benches instantiate. With it, memory gave 0.431 mV (stage 1)
+   and 0.013 mV (stage 2) at ss_hot and settle 0.0008 mV at ss_cold (`signoff sim` at commit 479ec13).
