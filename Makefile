@@ -5,7 +5,7 @@ CONFIG := signoff/sinpa.toml
 CORNER ?= tt
 RTL := rtl/sinpa_logic_cosim.sv $(filter-out rtl/sinpa_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture
+.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture vectors flow
 
 all: gmid rtl layout
 
@@ -28,6 +28,14 @@ adc: all
 # any bench at one corner: make bench BENCH=amp_loop CORNER=ss_cold
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic vectors from the model, tests/cases/logic_vectors.txt
+vectors:
+	python3 -m model.vectors tests/cases/logic_vectors.txt
+
+# logic through the OpenROAD flow, work and results in build/flow
+flow:
+	bash flow/run.sh
 
 test: rtl
 	python3 -m pytest -v tests

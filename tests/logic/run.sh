@@ -7,7 +7,9 @@ OUT=build/tests/logic
 mkdir -p "$OUT" build/rtl
 status=0
 
-# build both benches and the d_cosim image
+# build the benches and the d_cosim image
+echo "building tb_logic_vectors"
+iverilog -g2012 -Wall -s tb_logic_vectors -o "$OUT/tb_logic_vectors.vvp" tests/logic/tb_logic_vectors.sv $RTL || exit 1
 echo "building tb_sinpa_logic"
 iverilog -g2012 -Wall -s tb_sinpa_logic -o "$OUT/tb_sinpa_logic.vvp" tests/logic/tb_sinpa_logic.sv $RTL || exit 1
 echo "building tb_reset"
@@ -15,7 +17,15 @@ iverilog -g2012 -Wall -s tb_reset -o "$OUT/tb_reset.vvp" tests/logic/tb_reset.sv
 echo "building build/rtl/sinpa_logic.vvp"
 iverilog -g2012 -Wall -o build/rtl/sinpa_logic.vvp rtl/sinpa_logic_cosim.sv $RTL || exit 1
 
-# run the self-checking bench
+# run the logic against the model's vectors
+echo "running tb_logic_vectors"
+vvp -n "$OUT/tb_logic_vectors.vvp" +vectors=tests/cases/logic_vectors.txt | tee "$OUT/tb_logic_vectors.log"
+if ! grep -q '^failures = 0$' "$OUT/tb_logic_vectors.log"; then
+    echo "tb_logic_vectors failed"
+    status=1
+fi
+
+# run the closed-loop bench with its own pipeline
 echo "running tb_sinpa_logic"
 vvp -n "$OUT/tb_sinpa_logic.vvp" | tee "$OUT/tb_sinpa_logic.log"
 if ! grep -Eq '^[0-9]+ passed, 0 failed$' "$OUT/tb_sinpa_logic.log"; then
