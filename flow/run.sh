@@ -17,13 +17,10 @@ mkdir -p "$WORK"
 
 # run every step to the final report
 echo "running the flow in $WORK"
-start=$(date +%s)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$CONFIG" WORK_HOME="$WORK" SINPA_ROOT="$ROOT" finish 2>&1 \
+/usr/bin/time -f "%e %U %S" -o "$WORK/time.txt" make -C "$FLOW_HOME" DESIGN_CONFIG="$CONFIG" WORK_HOME="$WORK" SINPA_ROOT="$ROOT" finish 2>&1 \
     | tee "$WORK/flow.log" | grep --line-buffered -E '^Running '
 status=$?
-wall=$(( $(date +%s) - start ))
-cpu=$(times | sed -n 2p | awk '{ split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }')
-echo "flow time: wall ${wall} s, CPU ${cpu} s"
+tail -n 1 "$WORK/time.txt" | awk '{ printf "flow time: wall %.0f s, CPU %.0f s\n", $1, $2 + $3 }'
 if [ $status -ne 0 ]; then
     tail -n 30 "$WORK/flow.log"
     echo "the flow failed with exit $status"
