@@ -25,6 +25,16 @@ if ! grep -q '^failures = 0$' "$OUT/tb_logic_vectors.log"; then
     status=1
 fi
 
+# a missing or cut vector file must fail
+echo "running tb_logic_vectors on a missing and a cut file"
+head -n 40 tests/cases/logic_vectors.txt > "$OUT/cut_vectors.txt"
+for file in "$OUT/missing_vectors.txt" "$OUT/cut_vectors.txt"; do
+    if ! vvp -n "$OUT/tb_logic_vectors.vvp" +vectors="$file" | grep -Eq '^failures = [1-9][0-9]*$'; then
+        echo "tb_logic_vectors did not fail on $file"
+        status=1
+    fi
+done
+
 # run the closed-loop bench with its own pipeline
 echo "running tb_sinpa_logic"
 vvp -n "$OUT/tb_sinpa_logic.vvp" | tee "$OUT/tb_sinpa_logic.log"
