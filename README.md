@@ -226,6 +226,87 @@ W1 moved by 7 back-end LSB, 0.68 LSB short of the ratio's prediction, which is w
 a four-conversion average of a noiseless back end. The nominal column is the adc bench at tt on the
 schematic in this session, the other the run of `make calcase`.
 
+## Logic
+
+The logic (rtl/) runs on clkq, 25 ns behind clk. Each rising edge reads the stage 1 code of the sample
+that stage 1 took as clk rose, and the stage 2 and back-end codes of the sample before it, so the stage 1
+code is delayed by one sample before the correction adder. After reset release and two synchronising
+edges, the calibration runs 8 settings of 6 samples, of which the first 2 are flushed. Stage 2's force
+changes on the rising edge for the sample that stage 2 then takes, and stage 1's on the falling edge for the
+next sample.
+
+### Testbench against the model
+
+model/sequence.py models the logic cycle by cycle around the calibration and correction arithmetic of
+model/logic.py. `make vectors` runs model/vectors.py, which drives that model with behavioural stages or
+with codes given directly and writes tests/cases/logic_vectors.txt: for every clkq cycle the inputs
+(rst_n, hi1, lo1, hi2, lo2, dbe), every output after the rising edge and the force1 group after the falling
+edge. tests/logic/tb_logic_vectors.sv reads the file in Icarus, drives sinpa_logic, compares every output
+word after both edges and prints `failures = N`, the number of mismatching words. A missing file, an
+unparsed line or a file without its closing count is a failure. tests/test_vectors.py checks that the
+committed file matches its generator and that the cases below hold what they claim.
+
+| case | what it holds | weights (W1, W2) |
+|---|---|---|
+| normal | stage gain, DAC and offset errors, 0.25 LSB of back-end noise, 2 mV comparator noise, 40 random conversions | 1965, 1014 |
+| threshold | stage 1 offset puts the calibration residue on a stage 2 threshold | 2025, 1028 |
+| restart | rst_n asserted again in the middle of calibration | 2050, 1025 |
+| tie_positive | W2 x codes = 1028 x 15, 4 mod 8, rounded half up | 2058, 1028 |
+| tie_negative | W2 x codes = 1020 x -3, 4 mod 8 | 1118, 1020 |
+| w1_high | W1 clipped at 4095, dout clipped at 0 and at 4095 | 4095, 2040 |
+| w1_low | W1 clipped at 0 | 0, 2040 |
+| w2_low | W2 clipped at 0 | 1000, 0 |
+
+Forced stages and flushed conversions get random comparator outputs and back-end codes in the last five
+cases, which the logic must ignore. Run the bench alone with
+`signoff sim signoff/sinpa.toml logic --corner tt` (row logic_bench). `make test` runs it too, beside the
+closed-loop bench tests/logic/tb_sinpa_logic.sv and the reset test.
+
+The planted fault tests/faults/logic_w1_round_half_down.patch rounds W2 x codes half down. On a copy of
+commit e6d8df2 with the patch applied, `signoff sim signoff/sinpa.toml logic --corner tt` gave
+failures = 220 (112 words in tie_positive, 108 in tie_negative), while tb_sinpa_logic passed all its 33
+checks there, because none of its cases lands on a tie. Without the patch the bench gives failures = 0.
+
+### OpenROAD flow
+
+`make flow` runs flow/run.sh, which takes the logic through the stock OpenROAD-flow-scripts in $FLOW_HOME
+on sky130hd, with its work and results in build/flow. It repairs the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) corners of the standard cells together, and reads the constraints of
+flow/constraint.sdc again after the clock tree before repairing setup and hold with a 0.1 ns hold margin.
+The SDC derates every cell and net delay by 5%, early and late. flow/figures.py then prints the figures of
+the logic_flow bench from the flow's own reports: `violations` (detailed-routing DRC, antenna, slew,
+capacitance and fanout violations and the setup and hold violation counts), `setup_slack_ns` at the slow
+corner and `hold_slack_ns` at the fast corner. A missing or unparsed report fails the bench.
+
+clk is a virtual clock of 100 ns, because the logic has no clk port, and clkq is a clock on its port with
+its edges at 25 and 75 ns.
+
+| port | timed against | delay (ns) |
+|---|---|---|
+| hi1, lo1 | clk rising (stage 1 latches as ph2e falls) | 0 to 10 |
+| hi2, lo2 | clk falling (stage 2 latches as ph1e falls) | 0 to 10 |
+| dbe | clk rising (the back-end code changes early in ph1) | 0 to 15 |
+| force1, f1p, f1m | clk rising (stage 1 encoder latch) | 1 setup, 10 hold |
+| force2, f2p, f2m | clk falling (stage 2 encoder latch) | 1 setup, 10 hold |
+| cal_level | clk rising (the bench input settles before stage 1 samples) | 10 setup |
+| cal_done, dout, w1, w2 | clkq rising | 10 setup |
+| rst_n | asynchronous, synchronised inside | at most 10, no hold check |
+
+These figures are from `signoff sim signoff/sinpa.toml logic_flow --corner tt` at commit e6d8df2, which
+ran the flow on 2 threads while the machine carried three other simulations.
+
+| figure | result | specification |
+|---|---|---|
+| violations | 0 | 0 |
+| worst setup slack, slow corner, 5% derate | 0.662 ns (dbe[0] to a dout register) | at least 0 |
+| worst hold slack, fast corner, 5% derate | 0.131 ns (reset removal at a dout register) | at least 0 |
+| instances, die | 1268 cells before filling, 158 x 158 um, 42% of the core | |
+| flow time | 428 s wall, 593 s CPU (detailed routing 244 s, global routing 85 s) | |
+
+The setup slack is set by the 15 ns bound on dbe, which leaves 10 ns to the rising edge of clkq for the
+correction adder, and the flow repairs that path until it meets. Two runs of the same commit gave the same
+database at every step and the same figures.
+
 ## Using the front end
 
 The datasheet (doc/datasheet.md) gives the ports of sinpa_frontend and of the logic, the clocks, the
@@ -252,7 +333,7 @@ sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core and the
 `signoff run signoff/sinpa_core.toml` checks their DRC, LVS and extraction. `make mismatch`, `make crossings` and `make
 calcase` run the recorded cases above, which are too long for continuous integration. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not
-yet met and every part not yet built.
+yet met and every part not yet built. `make vectors` writes the logic's test vectors from the model, and `make flow` takes the logic through the OpenROAD flow (see Logic).
 
 ## Continuous integration
 
@@ -268,6 +349,7 @@ The planted faults each turn a passing row into a failing one:
 | compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (-79.9 to -91.9 degrees) |
 | comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV) |
 | outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.50 to 5.57 mV) |
+| W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt, from `signoff sim` on a patched copy, not yet from a faults check) |
 
 The figures in brackets are the ranges over the five corners in the faults check of the run that the
 Results name.
