@@ -12,9 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SINPA_ROOT)/flow/constraint.sdc
 
 # slow and fast corners, repaired together
+# At 1.60 V the kit's ss cells are slower cold than hot, so the slow corner is the cold one.
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # small die, two threads to share the machine

@@ -304,7 +304,7 @@ ran the flow on 2 threads while the machine carried three other simulations.
 | flow time | 428 s wall, 593 s CPU (detailed routing 244 s, global routing 85 s) | |
 
 The setup slack is set by the 15 ns bound on dbe, which leaves 10 ns to the rising edge of clkq for the
-correction adder, and the flow repairs that path until it meets. Two runs of the same commit gave the same
+correction adder, and the flow repairs that path until it meets. Two runs with the same flow files gave the same
 database at every step and the same figures.
 
 ## Using the front end
