@@ -270,7 +270,7 @@ checks there, because none of its cases lands on a tie. Without the patch the be
 ### OpenROAD flow
 
 `make flow` runs flow/run.sh, which takes the logic through the stock OpenROAD-flow-scripts in $FLOW_HOME
-on sky130hd, with its work and results in build/flow. It repairs the slow (ss, 100 C, 1.60 V) and fast
+on sky130hd, with its work and results in build/flow. It repairs the slow (ss, -40 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) corners of the standard cells together, and reads the constraints of
 flow/constraint.sdc again after the clock tree before repairing setup and hold with a 0.1 ns hold margin.
 The SDC derates every cell and net delay by 5%, early and late. flow/figures.py then prints the figures of
@@ -292,20 +292,24 @@ its edges at 25 and 75 ns.
 | cal_done, dout, w1, w2 | clkq rising | 10 setup |
 | rst_n | asynchronous, synchronised inside | at most 10, no hold check |
 
-These figures are from `signoff sim signoff/sinpa.toml logic_flow --corner tt` at commit e6d8df2, which
+These figures are from `signoff sim signoff/sinpa.toml logic_flow --corner tt` at commit 828d5ce, which
 ran the flow on 2 threads while the machine carried three other simulations.
 
 | figure | result | specification |
 |---|---|---|
 | violations | 0 | 0 |
-| worst setup slack, slow corner, 5% derate | 0.662 ns (dbe[0] to a dout register) | at least 0 |
-| worst hold slack, fast corner, 5% derate | 0.131 ns (reset removal at a dout register) | at least 0 |
-| instances, die | 1268 cells before filling, 158 x 158 um, 42% of the core | |
-| flow time | 428 s wall, 593 s CPU (detailed routing 244 s, global routing 85 s) | |
+| worst setup slack, slow corner, 5% derate | 0.502 ns (dbe[0] to a dout register) | at least 0 |
+| worst hold slack, fast corner, 5% derate | 0.149 ns (reset removal at a dout register) | at least 0 |
+| instances, die | 1287 cells before filling, 158 x 158 um, 43% of the core | |
+| flow time | 380 s wall, 605 s CPU (detailed routing 185 s, global routing 102 s) | |
 
 The setup slack is set by the 15 ns bound on dbe, which leaves 10 ns to the rising edge of clkq for the
-correction adder, and the flow repairs that path until it meets. Two runs with the same flow files gave the same
-database at every step and the same figures.
+correction adder, and the flow repairs that path until it meets. The kit has no ss library at -20 C, and at
+1.60 V its cells are slower cold than hot, so the slow corner is the colder -40 C one. The hot libraries,
+read in OpenSTA on the final database of that run, gave 1.684 ns of setup slack (ss, 100 C, 1.60 V) and
+0.169 ns of hold slack (ff, 100 C, 1.95 V). An earlier run repaired at ss, 100 C, met there with 0.662 ns
+but missed by 0.425 ns at ss, -40 C, which is why the cold library is used. Two runs of the same flow files
+gave the same database at every step.
 
 ## Using the front end
 
