@@ -308,8 +308,8 @@ correction adder, and the flow repairs that path until it meets. The kit has no 
 1.60 V its cells are slower cold than hot, so the slow corner is the colder -40 C one. The hot libraries,
 read in OpenSTA on the final database of that run, gave 1.684 ns of setup slack (ss, 100 C, 1.60 V) and
 0.169 ns of hold slack (ff, 100 C, 1.95 V). An earlier run repaired at ss, 100 C, met there with 0.662 ns
-but missed by 0.425 ns at ss, -40 C, which is why the cold library is used. Two runs of the same flow files
-gave the same database at every step.
+but missed by 0.425 ns at ss, -40 C, which is why the cold library is used. Two runs with those earlier flow
+files gave the same database at every step.
 
 ## Using the front end
 
