@@ -1,0 +1,588 @@
+"""Sinpa block simulations for the model"""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SWEEP_STEP = 0.3
+SWEEP_LIMIT = 0.6
+
+CORE_DECK = """\
+* Sinpa model block simulations in held phases
+
+.include {header}
+.include {netlist}
+.include {root}/benches/next_stage.sp
+
+* supply and references, with ammeters at the core
+vdd vdd 0 {{vdd}}
+vrefp refp_s 0 1.2
+vrefn refn_s 0 0.6
+vvcm vcm_s 0 0.9
+vvcmi vcmi_s 0 0.95
+rrefp refp_s refp 10
+rrefn refn_s refn 10
+rvcm vcm_s vcm 10
+rvcmi vcmi_s vcmi 10
+crefp refp 0 100p
+crefn refn 0 100p
+cvcm vcm 0 100p
+cvcmi vcmi 0 100p
+vmrefp refp refpc 0
+vmrefn refn refnc 0
+rinp vcm vinp 100
+rinn vcm vinn 100
+vvcmdc vcm_dc 0 0.9
+
+* held phase levels, each on its own source so that the control section can change phase
+{levels}
+
+* bias generator and core, the output joined to the MDAC side through ammeters
+xbias vdd 0 ibias sinpa_bias
+xcore vdd 0 vinp vinn refpc refnc vcm vcmi ibias outp outn fbp fbn cmo cmg
++ {pins} sinpa_core
+vmfbp outp fbp 0
+vmfbn outn fbn 0
+xnext vdd outp outn next next_b vcm_dc next_stage
+
+* held output, differential servo on both stages' summing nodes
+* The servo reaches the summing nodes only through 1 Gohm and a 1 F filter, so it sets the DC
+* output and is open at every AC and noise frequency, where Cf closes the loop. The summing nodes
+* of the sampling stage are held by their own switches.
+vtarget target 0 0
+bservo servo_raw 0 v = 10*(v(outp) - v(outn) - v(target))
+rservo servo_raw servo 1G noisy=0
+cservo servo 0 1
+bsump sump 0 v = v(vcmi) + v(servo)/2
+bsumn sumn 0 v = v(vcmi) - v(servo)/2
+rsum1p xcore.sum1p sump 1G noisy=0
+rsum1n xcore.sum1n sumn 1G noisy=0
+rsum2p xcore.sum2p sump 1G noisy=0
+rsum2n xcore.sum2n sumn 1G noisy=0
+
+* output common mode held at vcm through the current-source gates
+* This stands in for the SC CMFB, which has no DC path in a held phase.
+bcm cm_raw 0 v = 0.65 + 30*((v(outp) + v(outn))/2 - v(vcm))
+rcm cm_raw cmg 1G noisy=0
+ccm cmg 0 1
+rcmo cmo vcm 1G noisy=0
+
+* capacitance run: summing nodes driven in common mode and the output pinned, both switched in by
+* resistors that are 1e15 ohm otherwise
+* A differential drive swings the first-stage outputs by tens of volts in the linear analysis, and
+* their wiring couples currents into the reference ammeters.
+vac1p ac1p 0 dc 0.95 ac 1
+vac1n ac1n 0 dc 0.95 ac 1
+vac2p ac2p 0 dc 0.95 ac 1
+vac2n ac2n 0 dc 0.95 ac 1
+rac1p xcore.sum1p ac1p 1e15 noisy=0
+rac1n xcore.sum1n ac1n 1e15 noisy=0
+rac2p xcore.sum2p ac2p 1e15 noisy=0
+rac2n xcore.sum2n ac2n 1e15 noisy=0
+vpin pin 0 0.9
+rpinp outp pin 1e15 noisy=0
+rpinn outn pin 1e15 noisy=0
+
+* noise analysis input (only the output noise is used)
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k noisy=0
+rtemp vcm 0 1meg noisy=0
+
+.nodeset v(outp)=0.9 v(outn)=0.9 v(xcore.sum1p)=0.95 v(xcore.sum1n)=0.95 v(xcore.sum2p)=0.95 v(xcore.sum2n)=0.95
+
+.control
+set num_threads=1
+{stages}
+echo "blocks: done"
+.endc
+
+.end
+"""
+
+STAGE_CONTROL = """\
+* stage {stage} amplifying at code 0
+{phase}
+echo "blocks: stage {stage} output noise"
+noise v(outp,outn) vnin dec 5 10k 10G 1
+let noise{stage} = onoise_total
+echo "noise{stage} = $&noise{stage}"
+destroy all
+
+echo "blocks: stage {stage} held output swept"
+dc vtarget {low} {high} {step}
+let output = v(outp) - v(outn)
+let summing = v(xcore.sum{stage}p) - v(xcore.sum{stage}n)
+let common = (v(outp) + v(outn))/2
+wrdata {directory}/sweep{stage}.txt output summing common
+destroy all
+
+* capacitances at code +1, Cs on the references and Cf on the output
+echo "blocks: stage {stage} capacitances at 1 MHz"
+alter vlevel_d{stage}z dc = 0
+alter vlevel_d{stage}p dc = {vdd}
+alter rac{stage}p = 1e-3
+alter rac{stage}n = 1e-3
+alter rpinp = 1e-3
+alter rpinn = 1e-3
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let csp = -imag(i(vmrefp))/omega
+let csn = -imag(i(vmrefn))/omega
+let cfp = -imag(i(vmfbp))/omega
+let cfn = -imag(i(vmfbn))/omega
+let ctp = -imag(i(vac{stage}p))/omega
+let ctn = -imag(i(vac{stage}n))/omega
+let cs{stage}_p = real(csp)
+let cs{stage}_n = real(csn)
+let cf{stage}_p = real(cfp)
+let cf{stage}_n = real(cfn)
+let cp{stage}_p = real(ctp - csp - cfp)
+let cp{stage}_n = real(ctn - csn - cfn)
+echo "cs{stage}_p = $&cs{stage}_p"
+echo "cs{stage}_n = $&cs{stage}_n"
+echo "cf{stage}_p = $&cf{stage}_p"
+echo "cf{stage}_n = $&cf{stage}_n"
+echo "cp{stage}_p = $&cp{stage}_p"
+echo "cp{stage}_n = $&cp{stage}_n"
+destroy all
+alter vlevel_d{stage}z dc = {vdd}
+alter vlevel_d{stage}p dc = 0
+alter rac{stage}p = 1e15
+alter rac{stage}n = 1e15
+alter rpinp = 1e15
+alter rpinn = 1e15
+"""
+
+PINS = ("d1p", "d1m", "d1z", "d2p", "d2m", "d2z", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb",
+        "sel1", "sel2", "next", "next_b")
+
+# held levels: stage 1 amplifies and stage 2 samples in ph1, stage 2 amplifies and the back end samples in ph2
+HIGH_IN_PH1 = ("d1z", "ph1", "ph1e", "ph2b", "ph2eb", "sel1", "next_b")
+HIGH_IN_PH2 = ("d2z", "ph1b", "ph1eb", "ph2", "ph2e", "sel2", "next")
+
+
+def phase_lines(high, vdd):
+    return "\n".join(f"alter vlevel_{pin} dc = {vdd if pin in high else 0}" for pin in PINS)
+
+
+def level_lines(high):
+    lines = []
+    for pin in PINS:
+        level = "{vdd}" if pin in high else "0"
+        lines.append(f"vlevel_{pin} {pin}_s 0 {level}")
+        lines.append(f"rlevel_{pin} {pin}_s {pin} 50")
+    return "\n".join(lines)
+
+
+RAMP_DECK = """\
+* Sinpa model comparator thresholds from a slow ramp
+
+.include {header}
+.include {netlist}
+
+* supply, sub-ADC reference taps and latch clock
+vdd vdd 0 {{vdd}}
+vtop top_s 0 0.975
+vbottom bottom_s 0 0.825
+rtop top_s top 10
+rbottom bottom_s bottom 10
+ctop top 0 1.5p
+cbottom bottom 0 1.5p
+vlat lat_s 0 pulse(0 {{vdd}} 10n 200p 200p 49.8n 100n)
+rlat lat_s lat 50
+
+* ramp of {rate} mV a cycle through each threshold window, fast between them
+vinp inp_s 0 pwl({ramp_p})
+vinn inn_s 0 pwl({ramp_n})
+rinp inp_s inp 100
+rinn inn_s inn 100
+
+* the four comparators of both sub-ADCs, upper and lower
+xhi1 vdd 0 inp inn top bottom lat hi1 hib1 sinpa_comparator
+xlo1 vdd 0 inp inn bottom top lat lo1 lob1 sinpa_comparator
+xhi2 vdd 0 inp inn top bottom lat hi2 hib2 sinpa_comparator
+xlo2 vdd 0 inp inn bottom top lat lo2 lob2 sinpa_comparator
+
+.save v(inp) v(inn) v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
+
+.control
+set num_threads=1
+echo "blocks: ramp, {stop} ns"
+tran 2n {stop}n
+let vdiff = v(inp) - v(inn)
+wrdata {directory}/ramp.txt vdiff v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
+echo "blocks: done"
+.endc
+
+.end
+"""
+
+# ramp windows in V differential, cycles of 100 ns
+RAMP_WINDOW = 0.036
+RAMP_CYCLES = 6
+RAMP_LEAD = 2
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Stage:
+    cs: float
+    cf: float
+    cp: float
+    offset: float
+    noise: float
+    output: np.ndarray
+    summing: np.ndarray
+
+    @property
+    def beta(self):
+        return self.cf / (self.cs + self.cf + self.cp)
+
+
+@dataclass
+class Blocks:
+    stage1: Stage
+    stage2: Stage
+    thresholds1: tuple
+    thresholds2: tuple
+    kelvin: float
+
+
+def environment():
+    """Header, netlist and run folder from signoff's variables."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not set: {' '.join(missing)}")
+    header, netlist, directory = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing {path}")
+    directory.mkdir(parents=True, exist_ok=True)
+    return header, netlist, directory
+
+
+def run_ngspice(deck, directory, name, reuse=False):
+    """Run one deck in batch mode and return its checked log, or check the log of an earlier run."""
+    log = directory / f"{name}.log"
+    if reuse:
+        if not log.is_file():
+            raise SimulationError(f"missing {log}")
+        text = log.read_text()
+    else:
+        path = directory / f"{name}.sp"
+        path.write_text(deck)
+        print(f"blocks: ngspice {path.name}", flush=True)
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    for pattern in (r"^Error", r"error:", r"singular matrix", r"Timestep too small", r"simulation\(s\) aborted",
+                    r"no such vector", r"failed"):
+        for match in re.finditer(pattern, text, re.IGNORECASE | re.MULTILINE):
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
+            # gmin stepping that fails hands over to true gmin stepping, which then converges
+            if "gmin stepping failed" not in line:
+                raise SimulationError(f"{name}: '{line.strip()}', see {log}")
+    if "blocks: done" not in text:
+        raise SimulationError(f"{name}: the run did not finish, see {log}")
+    return text
+
+
+def figures(text, names):
+    """Values printed as 'name = number'; every name must appear once with a finite value."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"'{name}' printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SimulationError(f"'{name}' is not a number: {found[0]}") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"'{name}' is not finite: {found[0]}")
+        values[name] = value
+    return values
+
+
+def table(path, columns):
+    """Columns of a wrdata file, each vector written with its scale."""
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: expected {2 * columns} finite columns, found shape {data.shape}")
+    return data[:, 0], data[:, 1::2]
+
+
+def ramp_source():
+    """Differential PWL ramp points through both threshold windows."""
+    period = 100.0
+    lead = RAMP_LEAD * period
+    slow = RAMP_CYCLES * period
+    low_start, high_start = -0.15 - RAMP_WINDOW, 0.15 - RAMP_WINDOW
+    points = [(0.0, low_start), (lead, low_start), (lead + slow, low_start + 2 * RAMP_WINDOW),
+              (lead + slow + 2 * period, high_start), (lead + 2 * slow + 2 * period, high_start + 2 * RAMP_WINDOW),
+              (lead + 2 * slow + 3 * period, high_start + 2 * RAMP_WINDOW)]
+    positive = " ".join(f"{time:g}n {0.9 + level / 2:.5f}" for time, level in points)
+    negative = " ".join(f"{time:g}n {0.9 - level / 2:.5f}" for time, level in points)
+    return positive, negative, points[-1][0]
+
+
+def sweep_core(header, netlist, directory, vdd, reuse=False):
+    stages = []
+    for stage, high in ((1, HIGH_IN_PH1), (2, HIGH_IN_PH2)):
+        stages.append(STAGE_CONTROL.format(stage=stage, phase=phase_lines(high, vdd), low=-SWEEP_LIMIT,
+                                           high=SWEEP_LIMIT, step=SWEEP_STEP, directory=directory, vdd=vdd))
+    deck = CORE_DECK.format(header=header, netlist=netlist, root=ROOT, levels=level_lines(HIGH_IN_PH1),
+                            pins=" ".join(PINS[:16]), stages="\n".join(stages))
+    text = run_ngspice(deck, directory, "core", reuse)
+    names = []
+    for stage in (1, 2):
+        names += [f"noise{stage}"]
+        names += [f"{kind}{stage}_{side}" for kind in ("cs", "cf", "cp") for side in "pn"]
+    values = figures(text, names)
+    for stage in (1, 2):
+        for kind in ("cs", "cf", "cp"):
+            for side in "pn":
+                if values[f"{kind}{stage}_{side}"] <= 0:
+                    raise SimulationError(f"core: {kind}{stage}_{side} is not positive")
+    sweeps = []
+    for stage in (1, 2):
+        target, sweep = table(directory / f"sweep{stage}.txt", 3)
+        if np.max(np.abs(sweep[:, 0] - target)) > 1e-3 or np.max(np.abs(sweep[:, 2] - 0.9)) > 0.02:
+            raise SimulationError(f"core: stage {stage} output not held at its swept level or off vcm")
+        values[f"offset{stage}"] = float(np.interp(0.0, sweep[:, 0], sweep[:, 1]))
+        sweeps.append(sweep)
+    return values, sweeps
+
+
+def thresholds(time, vdiff, latch, decision):
+    """Threshold of one comparator: midpoint of the input at the last low and the first high decision."""
+    rising = np.flatnonzero((latch[:-1] < 0.9) & (latch[1:] >= 0.9)) + 1
+    if len(rising) < 4:
+        raise SimulationError("ramp: fewer than four latch edges")
+    edges = time[rising]
+    inputs = np.interp(edges, time, vdiff)
+
+    # read each decision just before the next latch edge
+    read_at = np.append(edges[1:] - 2e-9, time[-1])
+    states = np.interp(read_at, time, decision) > 0.9
+    if states[0] or not states[-1]:
+        raise SimulationError("ramp: a comparator never changed its decision")
+    first = int(np.argmax(states))
+    return (inputs[first - 1] + inputs[first]) / 2
+
+
+def ramp_thresholds(header, netlist, directory, reuse=False):
+    rate = 1000 * 2 * RAMP_WINDOW / RAMP_CYCLES
+    positive, negative, stop = ramp_source()
+    deck = RAMP_DECK.format(header=header, netlist=netlist, directory=directory, rate=f"{rate:g}",
+                            ramp_p=positive, ramp_n=negative, stop=f"{stop:g}")
+    run_ngspice(deck, directory, "ramp", reuse)
+    time, data = table(directory / "ramp.txt", 6)
+    vdiff, latch, hi1, lo1, hi2, lo2 = data.T
+    middle = np.flatnonzero(vdiff > 0)[0]
+    low, high = slice(0, middle), slice(middle, None)
+    result = []
+    for upper, lower in ((hi1, lo1), (hi2, lo2)):
+        result.append((thresholds(time[low], vdiff[low], latch[low], lower[low]),
+                       thresholds(time[high], vdiff[high], latch[high], upper[high])))
+    return result
+
+
+def stage_from(values, sweep, stage):
+    def mean(kind):
+        return (values[f"{kind}{stage}_p"] + values[f"{kind}{stage}_n"]) / 2
+
+    return Stage(cs=mean("cs"), cf=mean("cf"), cp=mean("cp"), offset=values[f"offset{stage}"],
+                 noise=values[f"noise{stage}"], output=sweep[:, 0], summing=sweep[:, 1])
+
+
+def conditions(header):
+    """Supply and temperature of a run, from its header."""
+    text = header.read_text()
+    supply = re.search(r"^\.param vdd=(\S+)", text, re.MULTILINE)
+    temperature = re.search(r"^\.temp (\S+)", text, re.MULTILINE)
+    if not supply or not temperature:
+        raise SimulationError(f"{header}: no supply or temperature")
+    return float(supply.group(1)), float(temperature.group(1)) + 273.15
+
+
+def simulate(thresholds_too=True, reuse=None):
+    """Every block simulation of one corner and sample, from signoff's variables.
+
+    With reuse, the logs and tables of an earlier run in that folder are read again instead.
+    """
+    if reuse:
+        directory = Path(reuse)
+        header, netlist = directory / "header.spice", directory / "cells.spice"
+    else:
+        header, netlist, directory = environment()
+    vdd, kelvin = conditions(header)
+    values, sweeps = sweep_core(header, netlist, directory, vdd, bool(reuse))
+    stage1, stage2 = stage_from(values, sweeps[0], 1), stage_from(values, sweeps[1], 2)
+    if not thresholds_too:
+        return Blocks(stage1=stage1, stage2=stage2, thresholds1=None, thresholds2=None, kelvin=kelvin)
+    (low1, high1), (low2, high2) = ramp_thresholds(header, netlist, directory, bool(reuse))
+    return Blocks(stage1=stage1, stage2=stage2, thresholds1=(low1, high1), thresholds2=(low2, high2),
+                  kelvin=kelvin)
+
+
+SETTLED_DECK = """\
+* Sinpa stage 1 settled residue at three input levels
+
+.include {header}
+.include {netlist}
+.include {root}/ip/sinpa_subadc.spice
+
+* supply and references, 10 ohm and 100 pF each
+vsupply vdd 0 {{vdd}}
+vrefp refp_source 0 1.2
+rrefp refp_source refp 10
+crefp refp 0 100p
+vrefn refn_source 0 0.6
+rrefn refn_source refn 10
+crefn refn 0 100p
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 10
+cvcm vcm 0 100p
+vvcmi vcmi_source 0 0.95
+rvcmi vcmi_source vcmi 10
+cvcmi vcmi 0 100p
+
+* input, clock and forced codes through their source impedances, both stages at code 0
+vinp vinp_source 0 pwl({input_p})
+vinn vinn_source 0 pwl({input_n})
+rinp vinp_source vinp 100
+rinn vinn_source vinn 100
+vclk clk_source 0 pwl({clock})
+rclk clk_source clk 50
+vforce force_source 0 {{vdd}}
+vzero zero_source 0 0
+rforce1 force_source force1 100
+rf1p zero_source f1p 100
+rf1m zero_source f1m 100
+rforce2 force_source force2 100
+rf2p zero_source f2p 100
+rf2m zero_source f2m 100
+
+* bias, clock generator, sub-ADCs and core with the output joined to the MDAC side
+xbias vdd 0 ibias sinpa_bias
+xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 sinpa_clkgen
+xsub1 vdd 0 vinp vinn refp refn lat1 ph1 force1 f1p f1m d1p d1m d1z hi1 lo1 sinpa_subadc
+xsub2 vdd 0 outp outn refp refn lat2 ph2 force2 f2p f2m d2p d2m d2z hi2 lo2 sinpa_subadc
+xcore vdd 0 vinp vinn refp refn vcm vcmi ibias outp outn outp outn cmg cmg d1p d1m d1z d2p d2m d2z
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 sinpa_core
+
+* back end input, two units a side sampled in ph2 with the bottom plates opened first
+xbacknp outp ph2 backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbackpp outp ph2b backp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbackp1 backp bottomp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcbackp2 backp bottomp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xbottomnp bottomp ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbottompp bottomp ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbacknn outn ph2 backn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbackpn outn ph2b backn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbackn1 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcbackn2 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xbottomnn bottomn ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbottompn bottomn ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Relax reltol to 3e-4 and use KLU, as the settling bench does.
+.option reltol=3e-4 klu
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(ph1e)
+echo "blocks: transient, {stop} ns"
+tran 0.1n {stop}n 0 0.5n
+let residue = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2
+let half = 0.5*v(vdd)[0]
+{reads}
+echo "blocks: done"
+.endc
+
+.end
+"""
+
+SETTLED_READ = """\
+* residue of level {index}, read 0.2 ns before ph1e ends its long phase
+meas tran edge{index} when v(ph1e)=half fall=1 td={after}n
+let at{index} = edge{index} - 0.2n
+meas tran residue{index} find residue at=$&at{index}
+meas tran common{index} find common at=$&at{index}
+let residue{index}_v = residue{index}
+let common{index}_v = common{index}
+echo "residue{index}_v = $&residue{index}_v"
+echo "common{index}_v = $&common{index}_v"
+"""
+
+# clock: four normal periods, then one long ph1 (clk high) for each level after a normal ph2
+SETTLED_LEVELS = (-0.14, 0.0, 0.14)
+SETTLED_START = 4
+SETTLED_LONG = 300.0
+
+
+def settled_sources(levels):
+    """Clock and input PWL points: each level is applied in the middle of a ph1 and amplified in a long ph1."""
+    clock = [(0.0, 0.0)]
+    time = 0.0
+    for _ in range(SETTLED_START):
+        clock += [(time + 50, 0.0), (time + 50.2, None), (time + 100, None), (time + 100.2, 0.0)]
+        time += 100
+    input_points = [(0.0, 0.0)]
+    reads = []
+    change = time - 25
+    for level in levels:
+        input_points += [(change, None), (change + 0.2, level)]
+        clock += [(time + 50, 0.0), (time + 50.2, None), (time + 50 + SETTLED_LONG, None),
+                  (time + 50.2 + SETTLED_LONG, 0.0)]
+        reads.append(time + 50 + SETTLED_LONG - 20)
+        change = time + 50 + SETTLED_LONG / 2
+        time += 50 + SETTLED_LONG
+    stop = time + 10
+
+    # fill held values
+    filled, last = [], 0.0
+    for when, value in input_points:
+        value = last if value is None else value
+        filled.append((when, value))
+        last = value
+    high = "{vdd}"
+    clock_text = " ".join(f"{when:g}n {high if value is None else f'{value:g}'}" for when, value in clock)
+    input_p = " ".join(f"{when:g}n {0.9 + value / 2:.5f}" for when, value in filled)
+    input_n = " ".join(f"{when:g}n {0.9 - value / 2:.5f}" for when, value in filled)
+    return clock_text, input_p, input_n, reads, stop
+
+
+def settled_residues(levels=SETTLED_LEVELS):
+    """Stage 1 residues of the transistors after a long amplifying phase at each input level."""
+    header, netlist, directory = environment()
+    clock, input_p, input_n, reads, stop = settled_sources(levels)
+    read_text = "\n".join(SETTLED_READ.format(index=index, after=f"{after:g}") for index, after in enumerate(reads))
+    deck = SETTLED_DECK.format(header=header, netlist=netlist, root=ROOT, input_p=input_p, input_n=input_n,
+                               clock=clock, stop=f"{stop:g}", reads=read_text)
+    text = run_ngspice(deck, directory, "settled")
+    names = [f"{kind}{index}_v" for index in range(len(levels)) for kind in ("residue", "common")]
+    values = figures(text, names)
+    residues = np.array([values[f"residue{index}_v"] for index in range(len(levels))])
+    commons = np.array([values[f"common{index}_v"] for index in range(len(levels))])
+    if np.max(np.abs(commons - 0.9)) > 0.1:
+        raise SimulationError(f"settled: output common mode {commons} is off vcm")
+    return residues
