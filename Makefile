@@ -5,7 +5,7 @@ CONFIG := signoff/sinpa.toml
 CORNER ?= tt
 RTL := rtl/sinpa_logic_cosim.sv $(filter-out rtl/sinpa_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture
+.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture model-sweep model-histogram
 
 all: gmid rtl layout
 
@@ -79,6 +79,26 @@ crossings: all
 	        echo "$$bench $$corner: exit $$?"; grep '^row' build/crossings/$$bench.$$corner.log; \
 	    done; \
 	done
+
+# model: calibrated SNDR against input frequency from one nominal block run at CORNER
+model-sweep: all
+	rm -rf build/model_sweep
+	mkdir -p build doc
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_sweep > build/model_sweep.log 2>&1; \
+	    status=$$?; cat build/model_sweep.log; [ $$status -eq 0 ] || exit $$status
+	python3 -m model.results sweep build/model_sweep/spec/model/$(CORNER) --corner $(CORNER)
+
+# model: 40 mismatch samples at both slow corners, three at a time
+model-histogram: all
+	rm -rf build/model_histogram
+	mkdir -p build/model_histogram doc
+	for corner in ss_cold ss_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 40 -j 3 --out build/model_histogram/$$corner \
+	        > build/model_histogram/$$corner.log 2>&1; \
+	    echo "model $$corner: exit $$?"; grep '^row' build/model_histogram/$$corner.log; \
+	done
+	python3 -m model.results histogram --corners ss_cold ss_hot \
+	    --runs build/model_histogram/ss_cold build/model_histogram/ss_hot
 
 clean:
 	rm -rf build

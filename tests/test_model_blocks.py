@@ -1,0 +1,132 @@
+"""Sinpa model block-simulation readers"""
+
+import numpy as np
+import pytest
+
+from model import bench, blocks
+
+CAPACITORS = {"cs1": 241e-15, "cf1": 240e-15, "cp1": 78e-15, "cs2": 121e-15, "cf2": 120e-15, "cp2": 77e-15}
+THRESHOLDS = {"hi1": 0.152, "lo1": -0.141, "hi2": 0.147, "lo2": -0.158}
+
+
+def write_sweep(path, gain, offset):
+    target = np.linspace(-0.6, 0.6, 5)
+    columns = [target, target, target, offset - target / gain, target, np.full(5, 0.9)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_ramp(path):
+    """Latch edges every 100 ns on the deck's ramp, each comparator deciding at its own threshold."""
+    positive, _, stop = blocks.ramp_source()
+    times = np.array([float(word[:-1]) for word in positive.split()[0::2]]) * 1e-9
+    levels = np.array([float(word) for word in positive.split()[1::2]]) * 2 - 1.8
+    time = np.arange(0, stop * 1e-9, 0.5e-9)
+    vdiff = np.interp(time, times, levels)
+    latch = np.where(np.mod(time - 10e-9, 100e-9) < 50e-9, 1.8, 0.0)
+    latch[time < 10e-9] = 0
+    edges = time[1:][(latch[:-1] < 0.9) & (latch[1:] >= 0.9)]
+    columns = [time, vdiff, time, latch]
+    for name in ("hi1", "lo1", "hi2", "lo2"):
+        state = np.zeros_like(time)
+        for edge in edges:
+            decided = np.interp(edge, time, vdiff) > THRESHOLDS[name]
+            state[time >= edge + 1e-9] = 1.8 if decided else 0.0
+        columns += [time, state]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def fake_run(directory):
+    (directory / "header.spice").write_text("* ss_cold\n.option seed=1\n.temp -20\n.param vdd=1.62\n")
+    (directory / "cells.spice").write_text("* cells\n")
+    lines = ["blocks: stage 1 output noise", "noise1 = 0.0004", "noise2 = 0.0005"]
+    for name, value in CAPACITORS.items():
+        lines += [f"{name}_p = {value * 1.001:g}", f"{name}_n = {value * 0.999:g}"]
+    lines.append("blocks: done")
+    (directory / "core.log").write_text("\n".join(lines) + "\n")
+    (directory / "ramp.log").write_text("blocks: ramp\nblocks: done\n")
+    write_sweep(directory / "sweep1.txt", 3000.0, 1e-3)
+    write_sweep(directory / "sweep2.txt", 2500.0, -2e-3)
+    write_ramp(directory / "ramp.txt")
+    return directory
+
+
+def test_run_is_read_back(tmp_path):
+    found = blocks.simulate(reuse=fake_run(tmp_path))
+    print(f"read back: Cs1 {found.stage1.cs:.4g}, thresholds {found.thresholds1} and {found.thresholds2}", flush=True)
+    assert abs(found.stage1.cs - 241e-15) < 1e-20
+    assert abs(found.stage2.cf - 120e-15) < 1e-20
+    assert abs(found.stage1.offset - 1e-3) < 1e-12
+    assert abs(found.stage2.offset + 2e-3) < 1e-12
+    assert abs(found.kelvin - 253.15) < 1e-9
+
+    # each threshold within half a ramp step, lower and upper in their own order
+    step = 2 * blocks.RAMP_WINDOW / blocks.RAMP_CYCLES
+    assert abs(found.thresholds1[0] - THRESHOLDS["lo1"]) <= step / 2 + 1e-9
+    assert abs(found.thresholds1[1] - THRESHOLDS["hi1"]) <= step / 2 + 1e-9
+    assert abs(found.thresholds2[0] - THRESHOLDS["lo2"]) <= step / 2 + 1e-9
+    assert abs(found.thresholds2[1] - THRESHOLDS["hi2"]) <= step / 2 + 1e-9
+
+
+@pytest.mark.parametrize("damage", ["missing sweep", "garbled sweep", "missing figure", "garbled figure",
+                                    "nan figure", "repeated figure", "unfinished log", "error in log",
+                                    "missing ramp", "stuck comparator", "negative capacitor", "output not held"])
+def test_damaged_run_fails(tmp_path, damage):
+    run = fake_run(tmp_path)
+    core = run / "core.log"
+    if damage == "missing sweep":
+        (run / "sweep2.txt").unlink()
+    elif damage == "garbled sweep":
+        (run / "sweep1.txt").write_text("0.1 0.2 x\n")
+    elif damage == "missing figure":
+        core.write_text(core.read_text().replace("noise2 = 0.0005\n", ""))
+    elif damage == "garbled figure":
+        core.write_text(core.read_text().replace("noise2 = 0.0005", "noise2 = 5e-4V"))
+    elif damage == "nan figure":
+        core.write_text(core.read_text().replace("noise2 = 0.0005", "noise2 = nan"))
+    elif damage == "repeated figure":
+        core.write_text(core.read_text() + "noise2 = 0.0005\n")
+    elif damage == "unfinished log":
+        core.write_text(core.read_text().replace("blocks: done", ""))
+    elif damage == "error in log":
+        core.write_text("Error: unknown subckt: sinpa_core\n" + core.read_text())
+    elif damage == "missing ramp":
+        (run / "ramp.txt").unlink()
+    elif damage == "stuck comparator":
+        data = np.loadtxt(run / "ramp.txt")
+        data[:, 7] = 0.0
+        np.savetxt(run / "ramp.txt", data)
+    elif damage == "negative capacitor":
+        core.write_text(core.read_text().replace("cs1_p = ", "cs1_p = -"))
+    else:
+        data = np.loadtxt(run / "sweep1.txt")
+        data[2, 1] += 0.01
+        np.savetxt(run / "sweep1.txt", data)
+    print(f"damaged run: {damage}", flush=True)
+    with pytest.raises(blocks.SimulationError):
+        blocks.simulate(reuse=run)
+
+
+def test_bench_fails_without_signoff_variables(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["model"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+def test_settled_sources_order_the_levels():
+    clock, input_p, _, reads, stop = blocks.settled_sources((-0.14, 0.0, 0.14))
+    words = input_p.split()
+    changes = [(float(words[index][:-1]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    levels = [round(2 * (value - 0.9), 4) for _, value in changes]
+    print(f"input levels {sorted(set(levels))}, reads at {reads} ns, stop {stop} ns", flush=True)
+    assert levels[-1] == 0.14 and -0.14 in levels
+    assert len(reads) == 3 and all(later - earlier == 50 + blocks.SETTLED_LONG for earlier, later in
+                                   zip(reads, reads[1:]))
+
+    # every input change falls while clk is high, away from stage 1's sampling phase
+    edges = clock.split()
+    times = [float(edges[index][:-1]) for index in range(0, len(edges), 2)]
+    highs = [edges[index + 1] != "0" for index in range(0, len(edges), 2)]
+    for when, _ in changes[1:]:
+        state = highs[max(index for index, time in enumerate(times) if time <= when)]
+        assert state, f"input changes at {when} ns while clk is low"
