@@ -108,18 +108,29 @@ echo "blocks: done"
 STAGE_CONTROL = """\
 * stage {stage} amplifying at code 0
 {phase}
-echo "blocks: stage {stage} output noise"
-noise v(outp,outn) vnin dec 5 10k 10G 1
-let noise{stage} = onoise_total
-echo "noise{stage} = $&noise{stage}"
-destroy all
 
+* Join the servos directly for the DC sweep, where the operating points converge in a fraction of the
+* iterations that they take through the 1 Gohm filters, and open them again for the noise run.
 echo "blocks: stage {stage} held output swept"
+alter rservo = 1
+alter rsum{stage}p = 1
+alter rsum{stage}n = 1
+alter rcm = 1
 dc vtarget {low} {high} {step}
 let output = v(outp) - v(outn)
 let summing = v(xcore.sum{stage}p) - v(xcore.sum{stage}n)
 let common = (v(outp) + v(outn))/2
 wrdata {directory}/sweep{stage}.txt output summing common
+destroy all
+alter rservo = 1e9
+alter rsum{stage}p = 1e9
+alter rsum{stage}n = 1e9
+alter rcm = 1e9
+
+echo "blocks: stage {stage} output noise"
+noise v(outp,outn) vnin dec 5 10k 10G 1
+let noise{stage} = onoise_total
+echo "noise{stage} = $&noise{stage}"
 destroy all
 
 * capacitances at code +1, Cs on the references and Cf on the output
