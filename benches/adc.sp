@@ -141,7 +141,7 @@ boutcm outcm 0 v = (v(resp) + v(resn)) / 2
 .option reltol=1e-3
 
 .control
-save clk clkq rstn done dout w1 w2 vind resd outcm i(vsupply)
+save clk clkq rstn done dout w1 w2 vind resd outcm i(vsupply) i(vrefp) i(vrefn) i(vvcm) i(vvcmi)
 * Allow twice the truncation error that XSPICE devices leave (trtol 1). With the frozen code, runs at tt
 * with and without it gave the same cycles, weights, slope and ramp error, and powers 0.03% apart.
 set xtrtol=2
@@ -150,5 +150,19 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata adc_trace.txt v(clk) v(clkq) v(rstn) v(done) v(dout) v(w1) v(w2) v(vind) v(resd) v(outcm) i(vsupply)
+
+* Take the reference loads over the 15 cycles between the first and the last ramp sample, the window of
+* the power figure. A positive figure is current that leaves the bench source into the pin.
+meas tran ramp_done when v(done)=0.5 rise=1
+meas tran ramp_first when v(clk)=0.5 rise=1 td=$&ramp_done
+meas tran ramp_last when v(clk)=0.5 rise=16 td=$&ramp_done
+let ramp_cycles = 15
+foreach source refp refn vcm vcmi
+  meas tran charge_$source integ i(v$source) from=$&ramp_first to=$&ramp_last
+  let current_ua = -1e6 * charge_$source / (ramp_last - ramp_first)
+  let charge_pc = -1e12 * charge_$source / ramp_cycles
+  echo "iref_{$source}_ua = $&current_ua"
+  echo "qref_{$source}_pc = $&charge_pc"
+end
 .endc
 .end
