@@ -5,7 +5,7 @@ CONFIG := signoff/sinpa.toml
 CORNER ?= tt
 RTL := rtl/sinpa_logic_cosim.sv $(filter-out rtl/sinpa_logic_cosim.sv,$(wildcard rtl/*.sv))
 
-.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture
+.PHONY: all gmid rtl adc bench test signoff calcase mismatch crossings clean layout layout-picture plots
 
 all: gmid rtl layout
 
@@ -44,6 +44,18 @@ layout:
 # picture of the drawn core for the documents
 layout-picture: layout
 	python3 layout/picture.py
+
+# datasheet plots at one corner: loop gains, stage 1 settling, calibration, ramp and the drawn core
+# The adc run takes about 35 CPU minutes on the extracted core, so `make -j3 plots` runs the benches at once.
+PLOT_BENCHES := amp_loop settle adc
+plots: $(addprefix plots-,$(PLOT_BENCHES))
+	python3 tools/plots.py --amp-loop build/plots/amp_loop --settle build/plots/settle --adc build/plots/adc \
+	    --corner $(CORNER) --out doc
+	python3 layout/picture.py doc/layout.png 600
+
+$(addprefix plots-,$(PLOT_BENCHES)): plots-%: all
+	rm -rf build/plots/$*
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0 --out build/plots/$*
 
 # stage 1 Cs 3% larger than Cf, on the schematic of a copy
 calcase: all

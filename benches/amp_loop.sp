@@ -393,6 +393,12 @@ let phf1 = 180/pi*cph(tf1)
 let phf2 = 180/pi*cph(tf2)
 let phc1 = 180/pi*cph(tc1)
 let phc2 = 180/pi*cph(tc2)
+
+* write the differential loop gains for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata amp_loop_gain.txt lg1 ph1 lg2 ph2
+
 meas ac ugf1 when lg1=1 fall=1
 meas ac ugf2 when lg2=1 fall=1
 meas ac ugff1 when lgf1=1 fall=1

@@ -102,6 +102,11 @@ let resb = v(outpb) - v(outnb)
 let outcm = (v(outpa) + v(outna)) / 2
 let half = 0.5 * v(xa.vdd)[0]
 
+* write the residues and the phases that time them for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata settle_trace.txt resa resb v(xa.ph1e) v(xa.ph2e) v(xb.ph1e) v(xa.vdd)
+
 * Find the generator's edges. Stage 2 freezes its sample as ph1e falls, so the residue is read
 * 0.2 ns before that edge; the step starts where the back end freezes the stage 2 residue.
 meas tran ph2e_fall when v(xa.ph2e)=half fall=1 td=730n

@@ -249,7 +249,8 @@ Run the tests:
 
 `make bench BENCH=amp_loop CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
 sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core and the three blocks, and
-`signoff run signoff/sinpa_core.toml` checks their DRC, LVS and extraction. `make mismatch`, `make crossings` and `make
+`signoff run signoff/sinpa_core.toml` checks their DRC, LVS and extraction. `make -j3 plots` runs the amp_loop, settle and adc benches side by side at
+CORNER and redraws the datasheet's plots in doc/. `make mismatch`, `make crossings` and `make
 calcase` run the recorded cases above, which are too long for continuous integration. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not
 yet met and every part not yet built.
