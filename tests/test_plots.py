@@ -25,7 +25,7 @@ def test_crossover_of_two_pole_loop():
     print("two-pole loop against a fine grid")
     coarse = np.logspace(2, 10, 161)
     loop = two_pole_loop(coarse)
-    unity, margin = plots.crossover(coarse, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
+    unity, margin, _ = plots.crossover(coarse, np.abs(loop), np.degrees(np.unwrap(np.angle(loop))))
     fine = np.logspace(7, 9, 200001)
     exact = fine[np.argmin(np.abs(np.abs(two_pole_loop(fine)) - 1))]
     exact_margin = 180 + np.degrees(np.angle(two_pole_loop(exact)))
@@ -50,8 +50,9 @@ def test_phase_above_zero_is_no_margin():
     assert plots.wrap_phase(np.array([98.0]))[0] == pytest.approx(-262.0)
     frequency = np.logspace(2, 10, 161)
     magnitude = np.abs(two_pole_loop(frequency))
-    unity, margin = plots.crossover(frequency, magnitude, np.full_like(frequency, 98.0))
+    unity, margin, raw = plots.crossover(frequency, magnitude, np.full_like(frequency, 98.0))
     assert margin == pytest.approx(-82.0)
+    assert raw == pytest.approx(98.0)
 
 
 def test_loop_that_never_crosses_fails():
