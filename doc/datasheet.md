@@ -4,15 +4,19 @@ Sinpa converts one differential input of 1.2 Vpp full scale at 10 MS/s through t
 share one amplifier. The second residue goes to the chip's 8-bit back end, and the logic combines the
 stage codes with the back-end code into a 12-bit word (dout) whose two lowest bits are fractions of a
 10-bit LSB. A calibration after reset measures both stage weights, so the stage gain errors do not reach
-the output.
+the output. You supply the references, the input, the converter clock, the logic clock and the reset. The
+back end is a bench model in every run here, with the input capacitance of its first stage.
 
 Every figure here was simulated in ngspice with the PDK's models at the five corners of the sign-off
-configuration, in one run of `signoff run signoff/sinpa.toml` on the committed netlists (the run of
-continuous integration at commit 7431ea9 that the README names). The core (amplifier and both MDACs) and
-the bias generator are drawn, and every figure comes from their capacitance-only extractions. The clock
-generator, sub-ADCs and comparators are drawn too, but are simulated here from their schematics. The noise figure and the first-stage
-common-mode margins come from schematic copies of the core. Mismatch is simulated for the sub-ADC
-thresholds only, with 30 fixed seeds at tt and ss_cold.
+configuration. The section Runs lists the runs by name, with their commands and commits, and every table
+names its run and the netlists that it simulated:
+
+- extracted: the core (amplifier and both MDACs) and the bias generator from their capacitance-only
+  extractions, with the clock generator, sub-ADCs and comparators as schematics with junction areas.
+- schematic: the schematic of the block alone.
+- schematic copy: a schematic copy of the core inside a deck that needs the core's inner devices or a
+  break inside it.
+- model: the behavioural model.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -22,66 +26,7 @@ thresholds only, with 30 fixed seeds at tt and ss_cold.
 | ff_cold | fast | 1.98 V | -20 C | low |
 | ff_hot | fast | 1.98 V | 85 C | low |
 
-## Converter
-
-The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
-back end (adc bench).
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|
-| calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
-| ramp error from the best-fit line (LSB) | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 | at most 2 |
-| ramp slope (dout codes per volt, ideal 3413.3) | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 | |
-| output common mode at reset release (V) | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 | |
-| power from vdd over the ramp (mW) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 | at most 6 (tt) |
-
-The power excludes the ladder and DAC currents, which the bench references supply.
-
-![Calibration residues](calibration.png)
-
-The plot shows the differential amplifier output at the end of each half period from reset release to
-cal_done at tt, from the first schematic of the front end. Each setting holds for six conversions. No
-residue exceeds 0.4 V there; on the extracted core the largest is 0.437 V at tt, because of its offset.
-
-![Calibrated ramp](ramp.png)
-
-The 16 conversions of the -0.5 to +0.5 V ramp after calibration at tt on the first schematic of the front
-end, and their distance from the best-fit line. Most of the error is the back end's own quantization,
-which the two fractional bits of dout keep visible.
-
-## Amplifier
-
-Loaded by its MDAC in each held phase (amp_loop), on the extracted core. The gain is the lowest small-signal
-gain at -0.6, 0 and +0.6 V differential output.
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|
-| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 | at least 60 |
-| phase margin, stage 1 / stage 2 (deg) | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 | at least 55 |
-| output CM phase margin, stage 1 / stage 2 (deg) | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 | at least 45 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 | at least 45 |
-| loop crossover, stage 1 (MHz) | 93.7 | 70.8 | 73.6 | 118.1 | 123.5 |  |
-| stage 1 settling error (mV) | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 | at most 0.5 |
-| output common mode in the memory bench (V) | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 | |
-| input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
-
-The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
-periodic noise analysis.
-
-## Bias generator
-
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|
-| reference current after power-up (uA) | 20.3 | 15.2 | 19.1 | 22.2 | 30.2 | at least 5 |
-| start time after the supply reaches 90% (us) | 0 | 0 | 0 | 0 | 0 | at most 10 |
-
-The start time is 0 because the current is already within 5% of its final value when the supply reaches
-90%, on both the 1 us and the 100 us ramp.
-
-## Pins, clocks and calibration
+## Ports
 
 ### sinpa_frontend
 
@@ -98,6 +43,9 @@ The start time is 0 because the current is already within 5% of its final value 
 | hi1, lo1, hi2, lo2 | output | comparator decisions (input above +0.15 V, above -0.15 V) |
 | resp, resn | output | amplifier output, read by the back end in ph2 |
 
+A forced code is +1 with fp set, -1 with fm set and 0 with neither. The converter bench drives the force
+inputs from vss to vdd and reads the decisions at half the supply.
+
 ### sinpa_logic
 
 | port | direction | function |
@@ -113,20 +61,84 @@ The start time is 0 because the current is already within 5% of its final value 
 | dout[11:0] | output | corrected word, two fractional bits of a 10-bit LSB |
 | w1[11:0], w2[11:0] | output | stored stage weights in back-end LSB, three fractional bits |
 
-The correction is dout = 2048 + round((8 (dbe - 128) + d2 W2 + d1 W1) / 2), clipped to 0 to 4095, with d1
-delayed by one cycle to meet d2 and dbe. A code d is +1 when hi is set, 0 when only lo is set, and -1
-otherwise. Every figure in LSB is in 10-bit LSB (dout / 4), and the ideal slope is 3413 dout codes per volt.
+The logic is rtl/sinpa_logic.sv with the sequencer, calibration and correction modules beside it. In the
+converter bench it runs in Icarus Verilog through d_cosim, with clkq at 1 V and bridge thresholds at half
+of each swing.
 
-### Power-up and calibration
+## Clocks
+
+Drive clk at 10 MHz with a 50% duty cycle. The benches use 200 ps edges through 50 ohm. The clock
+generator makes ph1 while clk is high and ph2 while it is low, with a non-overlap gap between them. The
+early phases ph1e and ph2e fall ahead of ph1 and ph2 and open the summing-node switches first
+(bottom-plate sampling). Stage 1 samples the input until ph2e falls, a few nanoseconds after clk rises,
+and its comparators latch on that edge. Stage 2 samples the residue until ph1e falls and latches there.
+The tail selects overlap by the gap, so the amplifier's tail source is never open.
+
+| phase | stage 1 | stage 2 | amplifier | back end |
+|---|---|---|---|---|
+| ph1 (clk high) | amplifies | samples the output | pair 1 on | holds, quantizes |
+| ph2 (clk low) | samples the input | amplifies | pair 2 on | samples the output |
+
+Drive clkq at the same frequency, 25 ns behind clk. Its rising edge then comes in the middle of ph1 and
+its falling edge in the middle of ph2, away from every edge of the clock generator, so the forced codes
+change while their sub-ADC's encoder is idle. The back-end code is latched as ph1 rises, about 20 ns
+before the clkq edge that reads it.
+
+The clock generator's timing, from the clkgen bench with about 150 fF of switch gates on each phase (run
+CI, schematic). The delays are taken from the 50% point of the clock source to the 50% point of the phase.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| ph1 rising after clk rises (ns) | 5.49 | 6.95 | 7.50 | 4.05 | 4.54 | |
+| ph2 rising after clk falls (ns) | 5.46 | 6.92 | 7.46 | 4.04 | 4.51 | |
+| ph2e falling after clk rises, end of stage 1 sampling (ns) | 3.11 | 3.61 | 4.26 | 2.31 | 2.75 | |
+| ph1 / ph2 high time (ns) | 48.31 / 48.35 | 47.42 / 47.47 | 47.68 / 47.76 | 48.77 / 48.79 | 48.83 / 48.87 | |
+| non-overlap gaps 12 / 21 (ns) | 1.67 / 1.67 | 2.56 / 2.56 | 2.28 / 2.28 | 1.22 / 1.22 | 1.15 / 1.15 | 1 to 3 |
+| early-phase leads 1 / 2 (ns) | 0.712 / 0.710 | 0.774 / 0.774 | 0.958 / 0.960 | 0.522 / 0.522 | 0.641 / 0.640 | 0.5 to 1 |
+| tail-select overlap 12 / 21 (ns) | 1.68 / 1.68 | 2.49 / 2.48 | 2.29 / 2.29 | 1.24 / 1.24 | 1.19 / 1.19 | |
+| latch clocks after their early phase falls, stage 1 / stage 2 (ns) | 0.157 / 0.157 | 0.239 / 0.239 | 0.227 / 0.227 | 0.118 / 0.118 | 0.119 / 0.119 | |
+| slowest 10-90% phase edge (ns) | 0.180 | 0.247 | 0.226 | 0.159 | 0.171 | |
+| clock generator power (uW) | 89.8 | 67.1 | 72.9 | 112.1 | 139.1 | |
+
+The clock generator is drawn, but every run here simulates its schematic. On its own extraction its gaps
+and leads leave their windows at the slow corners (the project README, section Drawn core), and that stays
+open.
+
+## Power-up and reset
 
 Hold rst_n low, with clk and clkq running, for at least 10 us after the supply reaches 90% of its final
-value. That is the start-up time that the bias_startup rows guarantee, and it covers the settling of the
-common-mode feedback too. The measured start is much shorter, so the converter bench releases reset only
-0.5 us after the end of a 0.5 us supply ramp, which is the harder case.
+value. That is the start-up time that the bias generator's rows guarantee (at most 10 us, with the current
+at least 5 uA), and it covers the settling of the common-mode feedback too. The measured start is much
+shorter, so the converter bench releases reset only 0.5 us after the end of a 0.5 us supply ramp, which is
+the harder case.
 
-After reset release, the logic drives cal_level so that the input source gives +0.1 V and then -0.1 V
-differential. At each level it runs four settings of six conversions, of which the first two are flushed
-and the last four summed:
+Reset is asserted at once and released through two flip-flops on the rising edge of clkq. While rst_n is
+low the outputs hold these values, and the reset test in Icarus finds none of them unknown:
+
+| output | in reset |
+|---|---|
+| force1, force2 | 1, both stages forced |
+| f1p, f1m, f2p, f2m | 0, code 0 |
+| cal_level | 1, +0.1 V asked for |
+| cal_done | 0 |
+| w1 / w2 | 2048 / 1024 (256 / 128 back-end LSB) |
+| dout | 2048 |
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| bias reference current after power-up (uA) | 20.3 | 15.2 | 19.1 | 22.2 | 30.2 | at least 5 |
+| start time after the supply reaches 90% (us) | 0 | 0 | 0 | 0 | 0 | at most 10 |
+| outputs still unknown after reset, Icarus | 0 | | | | | 0 |
+
+The bias figures are from the bias_startup bench (run CI, extracted bias generator) on a 1 us and a 100 us
+supply ramp, and the start time is 0 because the current is already within 5% of its final value when the
+supply reaches 90%. The reset test is a digital simulation and runs once (run CI).
+
+## Calibration
+
+After reset release the logic drives cal_level, and your input source must give +0.1 V differential while
+it is high and -0.1 V while it is low. At each level the logic runs four settings of six conversions, of
+which the first two are flushed and the last four summed:
 
 | setting | stage 1 | stage 2 |
 |---|---|---|
@@ -135,7 +147,182 @@ and the last four summed:
 | S2 | forced to 0 | free |
 | S3 | forced to the input's sign | free |
 
-W2 is the step of the back-end code between S0 and S1, and W1 the step between S2 and S3 with stage 2's
-code weighted by W2, each averaged over both levels. No residue exceeds 0.4 V during calibration. cal_done
-rises on the 52nd rising edge of clkq after reset release, and the input source must then follow the
-signal to be converted.
+The sequencer (rtl/sinpa_sequencer.sv) steps through the eight settings on the rising edges of clkq and
+changes cal_level half a period before the sample that it applies to. The input must therefore have
+settled to its new level 75 ns after that clkq edge, when clk rises. Each weight is a difference between
+settings at one level, so the input must stay constant while cal_level holds. The bench gives exactly
++0.1 V and -0.1 V, and no other levels were simulated.
+
+The calibration module (rtl/sinpa_calibration.sv) sums the back-end codes of each setting, signed by
+setting and level, and stores the weights as the last sum completes:
+
+| weight | value |
+|---|---|
+| W2 | step of the back-end code from S0 to S1, summed over 4 conversions and both levels |
+| W1 | step from S2 to S3, with stage 2's code weighted by W2, summed likewise |
+
+Both sums cover eight conversion pairs, so the weights carry three fractional bits in back-end LSB (W2
+near 128, W1 near 256), and each is clipped to 0 to 4095. No residue exceeds 0.4 V during calibration on
+the schematic. On the extracted core the largest is 0.426 to 0.450 V over the corners (section Converter),
+because of its offset. cal_done rises on the 52nd rising edge of clkq after reset release. From the next
+sample on, the input source must follow the signal to be converted.
+
+![Calibration residues](calibration.png)
+
+The amplifier output at the end of each half period at tt, from half a microsecond before reset release to
+after cal_done (run loads, extracted). During reset the logic already holds both stages at code 0 and asks
+for +0.1 V.
+
+## Output word
+
+The correction (rtl/sinpa_correction.sv) gives
+
+    dout = 2048 + round((8 (dbe - 128) + d2 W2 + d1 W1) / 2), clipped to 0 to 4095,
+
+with halves rounded up and d1 delayed by one cycle to meet d2 and dbe. A code d is +1 when hi is set, 0
+when only lo is set, and -1 otherwise. Every figure in LSB is in 10-bit LSB (dout / 4), and the ideal
+slope is 3413.3 dout codes per volt. The word for the sample that stage 1 takes as clk rises is updated on
+the rising edge of clkq 125 ns later and holds for one period. The converter bench reads it 175 ns after
+the clk edge.
+
+![Calibrated ramp](ramp.png)
+
+The 16 conversions of the -0.5 to +0.5 V ramp after calibration at tt, and their distance from the
+best-fit line (run loads, extracted). Most of the error is the back end's own quantization, which the two
+fractional bits of dout keep visible.
+
+## References and their loads
+
+The front end takes refp, refn, vcm and vcmi as DC references. In every bench each one comes from an ideal
+source through 10 ohm, with 100 pF of decoupling to vss at the pin. refp and refn feed the sub-ADC ladders
+and the MDACs' DAC switches. vcm feeds the DAC switches at code 0 and the refresh of the common-mode
+feedback, and in the converter bench also the bottom plates of the bench back end, whose share is in the
+vcm figure. vcmi feeds the summing-node switches of both MDACs.
+
+The figures below are the mean current from each source through its 10 ohm feed, and the charge that it
+delivers in one clock period, over the 15 periods between the first and the last sample of the calibrated
+ramp. A positive figure is current into the pin, and a negative one current that the pin returns to the
+source. The loads depend on the codes, so a signal that dwells in other code ranges draws other currents,
+and peak currents were not measured.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | IREFP_SSH | IREFP_FFC | 43.2 / 4.32 |
+| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | IREFN_SSH | IREFN_FFC | -42.9 / -4.29 |
+| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | IVCM_SSH | IVCM_FFC | 0.283 / 0.0283 |
+| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | IVCMI_SSH | IVCMI_FFC | -0.0016 / -0.00016 |
+
+The refp and refn figures are nearly equal and opposite, so nearly all of the charge that refp delivers
+returns through refn, and vcm and vcmi carry almost no net current over a period. The figures are from run
+loads (extracted). The power from vdd in the next section excludes them.
+
+## Performance
+
+### Converter
+
+The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
+back end (adc bench, run CI, extracted).
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
+| ramp error from the best-fit line (LSB) | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 | at most 2 |
+| ramp slope (dout codes per volt, ideal 3413.3) | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 | |
+| output common mode at reset release (V) | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 | |
+| power from vdd over the ramp (mW) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 | at most 6 (tt) |
+
+Run loads repeated this bench at tt, ss_cold and ff_hot with the reference-load measurements added, and
+its traces there are identical byte for byte to those of run CI, so every figure of the table is
+unchanged. SSHFFC_CHECK
+
+### Amplifier
+
+Loaded by its MDAC in each held phase (amp_loop), and stage 1 settling from a full-scale step at 10 MS/s
+(settle), run CI, extracted except where a row says otherwise. The gain is the lowest small-signal gain at
+-0.6, 0 and +0.6 V differential output.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 | at least 60 |
+| phase margin, stage 1 / stage 2 (deg) | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 | at least 55 |
+| output CM phase margin, stage 1 / stage 2 (deg) | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 | at least 45 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 | at least 45 |
+| loop crossover, stage 1 / stage 2 (MHz) | 93.7 / 74.5 | 70.8 / 57.9 | 73.6 / 60.4 | 118.1 / 91.2 | 123.5 / 96.0 | |
+| feedback factor at 1 MHz, stage 1 / stage 2 | 0.381 / 0.311 | 0.391 / 0.324 | 0.394 / 0.329 | 0.364 / 0.291 | 0.363 / 0.294 | |
+| stage 1 settling error (mV) | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
+| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 | at most 0.5 |
+| output common mode in the memory bench (V) | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 | |
+| input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
+
+The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
+periodic noise analysis.
+
+![Loop gain](loop_gain.png)
+
+The differential loop gain in both held phases at tt, from Tian probes at the amplifier output with the
+output held at 0 V (run plots, extracted). The dots mark the phase at crossover.
+
+![Stage 1 settling](settling.png)
+
+The stage 1 residue of the full-scale step at tt, against the settled value that a channel with a 300 ns
+amplifying phase reaches, and its distance from that value on a log scale (run plots, extracted). The
+dotted line is the end of amplification, 0.2 ns before ph1e falls, where the settling row reads the error.
+
+### Sub-ADC and comparator
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| upper / lower threshold (mV), schematic | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 | within 30 of +-150 |
+| upper threshold, 30 mismatch samples (mV), schematic | 130.5 to 160.5 | 130.5 to 163.5 | | | | within 30 of 150 |
+| lower threshold, 30 mismatch samples (mV), schematic | -160.5 to -133.5 | -157.5 to -130.5 | | | | within 30 of -150 |
+| comparator delay at 1 mV overdrive (ns), schematic | 0.88 | 1.43 | 1.17 | 0.72 | 0.82 | at most 1.5 |
+| wrong comparator decisions, 1 to 750 mV of both signs, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
+
+All from run CI. The thresholds are found on a slow input ramp whose fine steps are 3 mV, so they read in
+steps of 3 mV. Mismatch runs at tt and ss_cold only, with fixed seeds.
+
+## Behavioural model
+
+The behavioural model (model/) describes each stage by its capacitor ratio, the amplifier's gain against
+output swing, its offsets and its noise, all from block simulations at each corner, and runs the logic's
+calibration bit for bit with an ideal back end. Its SNDR figures use a coherent 4096-point record near 1
+MHz at -0.5 dBFS over 40 mismatch samples. Its stage 1 gain is compared at every corner with the slope of
+the settled residue of the extracted core. None of these figures has been measured yet.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| share of 40 samples with calibrated SNDR at 1 MHz of at least 56 dB, model | | not yet measured | not yet measured | | | at least 0.95 |
+| calibrated SNDR at 1 MHz, lowest of 40 samples (dB), model | | not yet measured | not yet measured | | | |
+| uncalibrated SNDR at 1 MHz, lowest of 40 samples (dB), model | | not yet measured | not yet measured | | | at least 50 (stretch) |
+| stage 1 gain, model | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | |
+| stage 1 gain, slope of the settled residue of the extracted core | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | |
+| model stage 1 gain against the extracted transistors (%) | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | at most 0.3 |
+
+The SNDR rows are taken at 1.62 V, slow, at both temperature ends, so their other cells stay empty. A
+histogram of the calibrated SNDR over the samples (model_histogram.png) and a calibrated output spectrum
+(model_spectrum.png) are not made yet either.
+
+## Layout
+
+![Drawn core](layout.png)
+
+The drawn core (amplifier and both MDACs) measures 234.3 x 243.8 um, with 0 DRC errors in KLayout's PDK
+deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` at 7431ea9). The
+picture shows the routing and device layers. The project README, section Drawn core, describes the
+floorplan and the extracted wiring.
+
+## Runs
+
+| run | command | commit | figures |
+|---|---|---|---|
+| CI | `signoff run signoff/sinpa.toml`, in the run of continuous integration in a fresh clone | 7431ea9 | every table except the reference loads and the plots |
+| loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | reference loads, calibration and ramp plots (tt) |
+| plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
+| model | the model and model_gain benches | | not yet measured |
+
+`make -j3 plots` runs the three benches at once. The adc bench takes about 35 CPU minutes on the
+extracted core, and amp_loop and settle a few minutes each. tools/plots.py redraws the plots from runs
+that exist, and says how in its docstring.
+
