@@ -22,8 +22,8 @@ CORE_DECK = """\
 
 * supply and references, with ammeters at the core
 vdd vdd 0 {{vdd}}
-vrefp refp_s 0 1.2
-vrefn refn_s 0 0.6
+vrefp refp_s 0 dc 1.2 ac 0
+vrefn refn_s 0 dc 0.6 ac 0
 vvcm vcm_s 0 0.9
 vvcmi vcmi_s 0 0.95
 rrefp refp_s refp 10
@@ -56,7 +56,9 @@ xnext vdd outp outn next next_b vcm_dc next_stage
 * output and is open at every AC and noise frequency, where Cf closes the loop. The summing nodes
 * of the sampling stage are held by their own switches.
 vtarget target 0 0
-bservo servo_raw 0 v = 10*(v(outp) - v(outn) - v(target))
+* Its gain of 100 holds the output within a hundredth of the amplifier's input offset of the target
+* (a gain of 10 let a 10 mV offset move it by 1 mV); 1000 took three times the CPU time to converge.
+bservo servo_raw 0 v = 100*(v(outp) - v(outn) - v(target))
 rservo servo_raw servo 1G noisy=0
 cservo servo 0 1
 bsump sump 0 v = v(vcmi) + v(servo)/2
@@ -85,7 +87,7 @@ rac1p xcore.sum1p ac1p 1e15 noisy=0
 rac1n xcore.sum1n ac1n 1e15 noisy=0
 rac2p xcore.sum2p ac2p 1e15 noisy=0
 rac2n xcore.sum2n ac2n 1e15 noisy=0
-vpin pin 0 0.9
+vpin pin 0 dc 0.9 ac 0
 rpinp outp pin 1e15 noisy=0
 rpinn outn pin 1e15 noisy=0
 
@@ -133,7 +135,11 @@ let noise{stage} = onoise_total
 echo "noise{stage} = $&noise{stage}"
 destroy all
 
-* capacitances at code +1, Cs on the references and Cf on the output
+* capacitances at code +1, Cs from the references and Cf from the output into the summing nodes
+* First the whole summing-node capacitance, with both summing nodes driven in common mode. Cs and Cf
+* are then each taken with the summing nodes held, from the reference sources and from the output
+* pins in turn, because the driven summing nodes move the amplifier's inner nodes, whose wiring couples
+* femtofarads of current into the reference ammeters that vary with the sample's operating point.
 echo "blocks: stage {stage} capacitances at 1 MHz"
 alter vlevel_d{stage}z dc = 0
 alter vlevel_d{stage}p dc = {vdd}
@@ -143,25 +149,35 @@ alter rpinp = 1e-3
 alter rpinn = 1e-3
 ac lin 1 1meg 1meg
 let omega = 2*pi*1e6
-let csp = -imag(i(vmrefp))/omega
-let csn = -imag(i(vmrefn))/omega
-let cfp = -imag(i(vmfbp))/omega
-let cfn = -imag(i(vmfbn))/omega
-let ctp = -imag(i(vac{stage}p))/omega
-let ctn = -imag(i(vac{stage}n))/omega
-let cs{stage}_p = real(csp)
-let cs{stage}_n = real(csn)
-let cf{stage}_p = real(cfp)
-let cf{stage}_n = real(cfn)
-let cp{stage}_p = real(ctp - csp - cfp)
-let cp{stage}_n = real(ctn - csn - cfn)
+let ct{stage}_p = real(-imag(i(vac{stage}p))/omega)
+let ct{stage}_n = real(-imag(i(vac{stage}n))/omega)
+echo "ct{stage}_p = $&ct{stage}_p"
+echo "ct{stage}_n = $&ct{stage}_n"
+destroy all
+alter @vac{stage}p[acmag] = 0
+alter @vac{stage}n[acmag] = 0
+alter @vrefp[acmag] = 1
+alter @vrefn[acmag] = 1
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let cs{stage}_p = real(imag(i(vac{stage}p)/v(refp))/omega)
+let cs{stage}_n = real(imag(i(vac{stage}n)/v(refn))/omega)
 echo "cs{stage}_p = $&cs{stage}_p"
 echo "cs{stage}_n = $&cs{stage}_n"
+destroy all
+alter @vrefp[acmag] = 0
+alter @vrefn[acmag] = 0
+alter @vpin[acmag] = 1
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let cf{stage}_p = real(imag(i(vac{stage}p)/v(outp))/omega)
+let cf{stage}_n = real(imag(i(vac{stage}n)/v(outn))/omega)
 echo "cf{stage}_p = $&cf{stage}_p"
 echo "cf{stage}_n = $&cf{stage}_n"
-echo "cp{stage}_p = $&cp{stage}_p"
-echo "cp{stage}_n = $&cp{stage}_n"
 destroy all
+alter @vpin[acmag] = 0
+alter @vac{stage}p[acmag] = 1
+alter @vac{stage}n[acmag] = 1
 alter vlevel_d{stage}z dc = {vdd}
 alter vlevel_d{stage}p dc = 0
 alter rac{stage}p = 1e15
@@ -236,7 +252,7 @@ echo "blocks: done"
 
 # ramp windows in V differential, cycles of 100 ns
 RAMP_WINDOW = 0.036
-RAMP_CYCLES = 6
+RAMP_CYCLES = 12
 RAMP_LEAD = 2
 
 
@@ -365,9 +381,13 @@ def sweep_core(header, netlist, directory, vdd, reuse=False):
     names = []
     for stage in (1, 2):
         names += [f"noise{stage}"]
-        names += [f"{kind}{stage}_{side}" for kind in ("cs", "cf", "cp") for side in "pn"]
+        names += [f"{kind}{stage}_{side}" for kind in ("ct", "cs", "cf") for side in "pn"]
     values = figures(text, names)
     for stage in (1, 2):
+        for side in "pn":
+            # the rest of the summing node: amplifier input, switches and wiring
+            values[f"cp{stage}_{side}"] = (values[f"ct{stage}_{side}"] - values[f"cs{stage}_{side}"]
+                                           - values[f"cf{stage}_{side}"])
         for kind in ("cs", "cf", "cp"):
             for side in "pn":
                 if values[f"{kind}{stage}_{side}"] <= 0:

@@ -15,8 +15,12 @@ FREQUENCIES_MHZ = (0.1, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 4.9)
 
 
 def commit():
+    """Commit of the checkout, marked when its sources (doc/ aside, where the results go) hold changes."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                             capture_output=True, text=True)
+    name = result.stdout.strip() or "unknown"
+    return name + " with uncommitted changes" if changes.stdout.strip() else name
 
 
 def plot_spectrum(words, cycles, path, title):

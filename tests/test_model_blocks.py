@@ -39,8 +39,12 @@ def fake_run(directory):
     (directory / "header.spice").write_text("* ss_cold\n.option seed=1\n.temp -20\n.param vdd=1.62\n")
     (directory / "cells.spice").write_text("* cells\n")
     lines = ["blocks: stage 1 output noise", "noise1 = 0.0004", "noise2 = 0.0005"]
-    for name, value in CAPACITORS.items():
-        lines += [f"{name}_p = {value * 1.001:g}", f"{name}_n = {value * 0.999:g}"]
+    # the deck prints the whole summing-node capacitance ct, of which cp is the rest beside Cs and Cf
+    for stage in "12":
+        printed = {"cs": CAPACITORS[f"cs{stage}"], "cf": CAPACITORS[f"cf{stage}"],
+                   "ct": sum(CAPACITORS[f"{kind}{stage}"] for kind in ("cs", "cf", "cp"))}
+        for kind, value in printed.items():
+            lines += [f"{kind}{stage}_p = {value * 1.001:g}", f"{kind}{stage}_n = {value * 0.999:g}"]
     lines.append("blocks: done")
     (directory / "core.log").write_text("\n".join(lines) + "\n")
     (directory / "ramp.log").write_text("blocks: ramp\nblocks: done\n")
@@ -55,6 +59,7 @@ def test_run_is_read_back(tmp_path):
     print(f"read back: Cs1 {found.stage1.cs:.4g}, thresholds {found.thresholds1} and {found.thresholds2}", flush=True)
     assert abs(found.stage1.cs - 241e-15) < 1e-20
     assert abs(found.stage2.cf - 120e-15) < 1e-20
+    assert abs(found.stage1.cp - 78e-15) < 1e-20
     assert abs(found.stage1.offset - 1e-3) < 1e-12
     assert abs(found.stage2.offset + 2e-3) < 1e-12
     assert abs(found.kelvin - 253.15) < 1e-9
