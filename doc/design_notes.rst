@@ -337,20 +337,19 @@ Route estimates missing from two benches
 Model's held-output servo missed its target
    The model's core deck holds the amplifier output at each level of its DC sweep with a servo of gain 10
    on the summing nodes, so the output settles one tenth of the amplifier's input offset away from its
-   target. At ss_cold, mismatch sample 35 has a stage 2 offset of -9.96 mV, the output sat 1.0 mV from its
-   target, and the bench stopped on its own 1 mV check (`make model-histogram` on a working copy of commit cd816a3,
-   39 of 40 samples measured). The servo gain is now 100; on that sample's deck the output sat 0.1 mV from its
-   target and the summing-node offset was unchanged to 0.1 uV. A gain of 1000 took three times the CPU
-   time to converge.
+   target. At ss_cold, mismatch sample 35 has a stage 2 offset of -9.96 mV, the output sat 1.0 mV from
+   its target, and the bench stopped on its own 1 mV check (`make model-histogram` on a working copy of
+   commit cd816a3, 39 of 40 samples measured). The servo gain is now 100; on that sample's deck the output
+   sat 0.1 mV from its target and the summing-node offset was unchanged to 0.1 uV. A gain of 1000 took
+   three times the CPU time to converge.
 
 Model's sampling capacitor read from the wrong current
    The model took Cs from the AC current into the reference pins while both summing nodes were driven in
    common mode. The driven summing nodes move the amplifier's inner nodes, and their wiring couples
    current into the reference pins, which the operating point of each sample changes. At ss_cold, mismatch
-   sample 33 read Cs1 2.3% below Cf1 on one side, while its capacitor units, printed from the same run,
-   differ by 0.03%; the model gave it 48.05 dB uncalibrated, and two of 40 samples fell under 50 dB
-   (`make model-histogram` on a working
-   copy of commit cd816a3 with the servo gain of 100). Cs and Cf are now each taken
-   with the summing nodes held, driving the references and the output in turn, and the same sample reads
-   Cs1 / Cf1 = 0.9996 and 57.60 dB uncalibrated. The nominal sample at ss_cold reads the same capacitors
-   to 0.01 fF both ways.
+   sample 33 read Cs1 2.3% below Cf1 on one side, while its capacitor units, printed from a rerun of its
+   deck, differ by 0.03%; the model gave it 48.05 dB uncalibrated, and two of 40 samples fell under 50 dB
+   (`make model-histogram` on a working copy of commit cd816a3 with the servo gain of 100). Cs and Cf are
+   now each taken with the summing nodes held, driving the references and the output in turn, and the same
+   sample reads Cs1 / Cf1 = 0.9996 and 57.60 dB uncalibrated. The nominal sample at ss_cold reads the same
+   capacitors to 0.01 fF both ways.
