@@ -170,7 +170,7 @@ at ss on the extraction, with the code arriving about 0.9 ns after the latch clo
 ## Mismatch
 
 Mismatch is simulated with fixed seeds. The sub-ADC threshold rows run 30 samples at tt and ss_cold in
-every sign-off run. `make mismatch` prints the figures that the behavioural model will take, at tt with 30
+every sign-off run. `make mismatch` prints the spread of the blocks that the behavioural model takes from its own runs, at tt with 30
 samples:
 
 | figure | 30 samples at tt | run |
@@ -225,6 +225,65 @@ back-end LSB of 256 x 1.03 = 263.68, and the ramp must stay within 2 LSB.
 W1 moved by 7 back-end LSB, 0.68 LSB short of the ratio's prediction, which is within the resolution of
 a four-conversion average of a noiseless back end. The nominal column is the adc bench at tt on the
 schematic in this session, the other the run of `make calcase`.
+
+## Behavioural model
+
+model/ is the behavioural model of the front end, in Python with numpy. Each stage's settled residue is
+
+    r = ((1 + Cs/Cf) vin - (Cs/Cf) d Vref) / (1 + 1/(A(r) beta)) + offset / beta,   beta = Cf / (Cs + Cf + Cp)
+
+with Vref = 0.6 V and A(r) the amplifier's large-signal gain at the output swing r, solved by four fixed-point
+steps (model/pipeline.py). Each stage adds its sampled kT/C and the output noise of its held phase, the
+sub-ADC decides at its own two thresholds, the back end is an ideal 8-bit quantizer over +-0.6 V, and the
+calibration and correction are model/logic.py, which gives the same words and weights as the RTL bit for
+bit. The SNDR is taken from a coherent record of 4096 conversions with 409 cycles (0.9985 MHz) at -0.5
+dBFS, calibrated (with the weights that the logic's start-up sequence measures on the model) and
+uncalibrated (nominal weights 256 and 128).
+
+Every parameter comes from block simulations at the run's corner and seed (model/blocks.py), through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core and the bias generator are their extractions:
+
+| parameter | simulation |
+|---|---|
+| A(v) and the summing-node offset of each stage | DC sweep of the held phase, output held at -0.6 to +0.6 V in 0.3 V steps by a servo on the summing nodes, with the next stage's load |
+| Cs, Cf and Cp of each stage, per side | AC at 1 MHz in the same run: Cs from the references and Cf from the output into the held summing nodes, Cp the rest of the summing node's capacitance |
+| output noise of each held phase | .noise in the same run, 10 kHz to 10 GHz, the servo open |
+| sub-ADC thresholds, both stages | a ramp of 6 mV a cycle through both threshold windows into the four comparators, latched at 10 MHz |
+
+The output common mode is held by a servo on the current-source gates in these runs, because the
+switched-capacitor CMFB has no DC path in a held phase. The model has no element that depends on the
+input frequency (no tracking bandwidth, sub-ADC timing skew or clock jitter) and no incomplete settling,
+and its offset is the amplifier's DC offset, without the charge injection that gives the extracted core
+about 12 mV at the stage 1 output in the memory bench.
+
+`python3 -m model.bench model` prints sndr_cal_ok, sndr_cal_db and sndr_uncal_db with every parameter, for
+the bench model; `python3 -m model.bench model_gain` prints gain_error_pct, the model's stage 1 gain
+against the slope of the settled stage 1 residue of the transistors (bias, clock generator, both sub-ADCs
+at forced code 0, extracted core and the back end's input, with three 300 ns amplifying phases at -0.14,
+0 and +0.14 V), for the bench model_gain. tests/test_model.py and tests/test_model_blocks.py check the
+model's own measurement code: an ideal converter gives 61.5 dB within 0.2 dB, a known stage gain error
+gives its known uncalibrated loss and calibration recovers it, swapped comparator decisions and a stage
+gain of one half are caught, and missing, garbled, unfinished or failing block runs stop the bench.
+
+| figure | result | run |
+|---|---|---|
+| calibrated SNDR, 40 samples at ss_cold / ss_hot | 57.92 to 58.76 dB / 57.15 to 57.96 dB, all 80 at least 56 dB | make model-histogram at 80e3126 |
+| uncalibrated SNDR, 40 samples at ss_cold / ss_hot | 56.32 to 58.63 dB / 56.70 to 57.85 dB | make model-histogram at 80e3126 |
+| calibrated / uncalibrated SNDR, nominal sample at tt | 57.11 / 57.73 dB, weights 257.25 / 128.5 back-end LSB | make model-sweep at 80e3126 |
+| calibrated SNDR from 0.1 to 4.9 MHz, nominal sample at tt | 56.85 to 57.11 dB (doc/model_sweep.csv) | make model-sweep at 80e3126 |
+| model stage 1 gain against the extracted transistors (at most 0.3%), tt / ss_cold / ss_hot / ff_cold / ff_hot | 0.048 / 0.092 / 0.048 / 0.063 / 0.077 % (tt: 1.9990 against 1.9980) | `signoff sim signoff/sinpa.toml model_gain --corner C` at 80e3126 |
+| CPU time of one model sample | 26.3 s on average (2105 s of user and system time for 80 samples with signoff's own work); the longest sample took 33 s of wall time with three runs sharing the machine | make model-histogram at 80e3126 |
+| CPU time of model_gain | about 105 s a corner | signoff sim ... model_gain --corner tt |
+
+`make model-histogram` runs the model bench on 40 samples at ss_cold and ss_hot (the locked rows'
+samples) and draws doc/model_histogram.png and doc/model_histogram.csv; `make model-sweep` runs the nominal
+sample at CORNER (tt) and writes doc/model_sweep.csv and the calibrated spectrum doc/model_spectrum.png.
+The sweep is flat within 0.3 dB because the model holds nothing that depends on frequency. On the nominal
+samples at tt and ss_cold calibration loses 0.6 to 1 dB against the nominal weights: the start-up sequence averages four
+conversions of a noiseless back end at two fixed levels, which leaves W1 about one back-end LSB from the
+stage's true weight, while the nominal stage's own error is smaller than that. The adc bench's weights at
+tt on the extracted core are 255 / 127; the model's 257.25 / 128.5 take the DAC step as (Cs/Cf) x 0.6 V
+with the measured capacitors, and that difference of about 1% has not been traced.
 
 ## Logic
 
@@ -338,14 +397,16 @@ sign-off, `signoff run signoff/sinpa.toml`. `make layout` draws the core and the
 CORNER and redraws the datasheet's plots in doc/. `make mismatch`, `make crossings` and `make
 calcase` run the recorded cases above, which are too long for continuous integration. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure not
-yet met and every part not yet built. `make vectors` writes the logic's test vectors from the model, and `make flow` takes the logic through the OpenROAD flow (see Logic).
+yet met and every part not yet built. `make vectors` writes the logic's test vectors from the model, and `make flow` takes the logic through the OpenROAD flow (see Logic). `make model-histogram` and `make model-sweep` run the behavioural model's recorded cases (see Behavioural model).
 
 ## Continuous integration
 
-.ci/run installs make and the Python packages (gdstk among them), checks that the machine's tools and the
-PDK are there, builds the gm/ID tables, the logic and the drawn core and blocks, runs `make test`, then `signoff run`
-on both configurations in signoff/ at the same time, each with its wall time, and last prints
-signoff/pending. It needs nothing beside the clone.
+.ci/run installs make, time and the Python packages (gdstk among them), checks that the machine's tools,
+OpenROAD-flow-scripts in $FLOW_HOME and the PDK are there, builds the gm/ID tables, the logic and the drawn
+core and blocks, runs `make test`, then `signoff run` on both configurations in signoff/ at the same time,
+each with its wall time, and last prints signoff/pending. It needs nothing beside the clone. The
+sign-off of signoff/sinpa.toml includes the model's 80 samples, model_gain at every corner, the logic
+bench against the model's vectors and the logic's OpenROAD flow.
 
 The planted faults each turn a passing row into a failing one:
 
@@ -355,6 +416,7 @@ The planted faults each turn a passing row into a failing one:
 | comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV) |
 | outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.50 to 5.57 mV) |
 | W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt, from `signoff sim` on a patched copy, not yet from a faults check) |
+| one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.09 dB against at least 50, from `signoff sim` on a patched copy of a working copy of commit cd816a3, not yet from a faults check) |
 
 The figures in brackets are the ranges over the five corners in the faults check of the run that the
 Results name.

@@ -207,14 +207,15 @@ and peak currents were not measured.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | IREFP_SSH | IREFP_FFC | 43.2 / 4.32 |
-| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | IREFN_SSH | IREFN_FFC | -42.9 / -4.29 |
-| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | IVCM_SSH | IVCM_FFC | 0.283 / 0.0283 |
-| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | IVCMI_SSH | IVCMI_FFC | -0.0016 / -0.00016 |
+| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | not measured | not measured | 43.2 / 4.32 |
+| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | not measured | not measured | -42.9 / -4.29 |
+| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | not measured | not measured | 0.283 / 0.0283 |
+| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | not measured | not measured | -0.0016 / -0.00016 |
 
 The refp and refn figures are nearly equal and opposite, so nearly all of the charge that refp delivers
 returns through refn, and vcm and vcmi carry almost no net current over a period. The figures are from run
-loads (extracted). The power from vdd in the next section excludes them.
+loads (extracted), which ran the bench at tt, ss_cold and ff_hot only. The power from vdd in the next
+section excludes them.
 
 ## Performance
 
@@ -235,7 +236,7 @@ back end (adc bench, run CI, extracted).
 
 Run loads repeated this bench at tt, ss_cold and ff_hot with the reference-load measurements added, and
 its traces there are identical byte for byte to those of run CI, so every figure of the table is
-unchanged. SSHFFC_CHECK
+unchanged at those corners.
 
 ### Amplifier
 
@@ -286,23 +287,39 @@ steps of 3 mV. Mismatch runs at tt and ss_cold only, with fixed seeds.
 ## Behavioural model
 
 The behavioural model (model/) describes each stage by its capacitor ratio, the amplifier's gain against
-output swing, its offsets and its noise, all from block simulations at each corner, and runs the logic's
-calibration bit for bit with an ideal back end. Its SNDR figures use a coherent 4096-point record near 1
-MHz at -0.5 dBFS over 40 mismatch samples. Its stage 1 gain is compared at every corner with the slope of
-the settled residue of the extracted core. None of these figures has been measured yet.
+output swing, its offset and its noise, and each sub-ADC by its two thresholds, all from block simulations
+of the extracted core, the bias generator and the comparators at the run's corner and mismatch sample. It
+runs the logic's calibration and correction bit for bit with an ideal 8-bit back end, and takes the SNDR
+from a coherent record of 4096 conversions at 0.9985 MHz and -0.5 dBFS. Its stage 1 gain is compared at
+every corner with the slope of the settled stage 1 residue of the extracted core. The model holds nothing
+that depends on the input frequency and no incomplete settling, and its offsets are the amplifier's DC
+offsets, without the charge injection of the switches.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| share of 40 samples with calibrated SNDR at 1 MHz of at least 56 dB, model | | not yet measured | not yet measured | | | at least 0.95 |
-| calibrated SNDR at 1 MHz, lowest of 40 samples (dB), model | | not yet measured | not yet measured | | | |
-| uncalibrated SNDR at 1 MHz, lowest of 40 samples (dB), model | | not yet measured | not yet measured | | | at least 50 (stretch) |
-| stage 1 gain, model | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | |
-| stage 1 gain, slope of the settled residue of the extracted core | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | |
-| model stage 1 gain against the extracted transistors (%) | not yet measured | not yet measured | not yet measured | not yet measured | not yet measured | at most 0.3 |
+| share of 40 samples with calibrated SNDR at 1 MHz of at least 56 dB | | 1.00 | 1.00 | | | at least 0.95 |
+| calibrated SNDR at 1 MHz, 40 samples (dB) | 57.11, nominal sample | 57.92 to 58.76 | 57.15 to 57.96 | | | |
+| uncalibrated SNDR at 1 MHz, 40 samples (dB) | 57.73, nominal sample | 56.32 to 58.63 | 56.70 to 57.85 | | | at least 50 (stretch) |
+| stage 1 gain, model | 1.9990 | 1.9985 | 1.9986 | 1.9989 | 1.9974 | |
+| stage 1 gain, slope of the settled residue of the extracted core | 1.9980 | 1.9967 | 1.9976 | 1.9977 | 1.9959 | |
+| model stage 1 gain against the extracted transistors (%) | 0.048 | 0.092 | 0.048 | 0.063 | 0.077 | at most 0.3 |
 
-The SNDR rows are taken at 1.62 V, slow, at both temperature ends, so their other cells stay empty. A
-histogram of the calibrated SNDR over the samples (model_histogram.png) and a calibrated output spectrum
-(model_spectrum.png) are not made yet either.
+The SNDR rows are taken at 1.62 V, slow, at both temperature ends; the tt cells are the nominal sample.
+The SNDR figures are from run model-histogram and run model-sweep, the gains from run model-gain.
+
+![Model SNDR histogram](model_histogram.png)
+
+The calibrated and uncalibrated SNDR of the 40 mismatch samples at ss_cold and ss_hot (run
+model-histogram). The line is the 56 dB that the calibrated SNDR must reach.
+
+![Calibrated spectrum](model_spectrum.png)
+
+The calibrated output spectrum of the nominal sample at tt (run model-sweep). From 0.1 to 4.9 MHz its
+calibrated SNDR stays between 56.85 and 57.11 dB (model_sweep.csv), flat because the model holds nothing
+that depends on frequency. On the nominal samples calibration gives up 0.6 to 1 dB against the nominal
+weights, because four conversions of a noiseless back end at two fixed levels leave W1 about one back-end
+LSB from the stage's own weight. The model's weights at tt, 257.25 and 128.5 back-end LSB, differ by
+about 1% from the 255 and 127 of the converter bench, and that difference has not been traced.
 
 ## Layout
 
@@ -320,7 +337,9 @@ floorplan and the extracted wiring.
 | CI | `signoff run signoff/sinpa.toml`, in the run of continuous integration in a fresh clone | 7431ea9 | every table except the reference loads and the plots |
 | loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | reference loads, calibration and ramp plots (tt) |
 | plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
-| model | the model and model_gain benches | | not yet measured |
+| model-histogram | `make model-histogram`: `signoff sim signoff/sinpa.toml model --corner C --samples 40 -j 3` at ss_cold and ss_hot, then model/results.py | 80e3126 | model SNDR of 40 samples, histogram |
+| model-sweep | `make model-sweep`: the model bench at tt, nominal sample, then model/results.py at 11 input frequencies | 80e3126 | model SNDR at tt, frequency sweep, spectrum |
+| model-gain | `signoff sim signoff/sinpa.toml model_gain --corner C --samples 0` for each corner C | 80e3126 | model stage 1 gain against the transistors |
 
 `make -j3 plots` runs the three benches at once. The adc bench takes about 35 CPU minutes on the
 extracted core, and amp_loop and settle a few minutes each. tools/plots.py redraws the plots from runs
