@@ -123,8 +123,8 @@ set amp_n = ( xmbias xmtail xmtc xmbtc xmsel1 xmsel2 xm1p xm1n xm2p xm2n xmcn xm
 set amp_p = ( xmbtcp xmpcn xmpcp xmlfn xmlfp xmlcn xmlcp xmbp xmbkp xmbncp xmbpc xmsn xmsp xmcmf xmop xmon xsa1p xsa2p xsa3p xsa4p xsa5p xsa6p xsb1p xsb2p xsb3p xsb4p xsb5p xsb6p )
 set mdac_n = ( xszpn xsznn xsisp_n xsifp_n xsisn_n xsifn_n xsfp_n xsfn_n xsdpp_n xsdzp_n xsdmp_n xsdpn_n xsdzn_n xsdmn_n )
 set mdac_p = ( xszpp xsznp xsisp_p xsifp_p xsisn_p xsifn_p xsfp_p xsfn_p xsdpp_p xsdzp_p xsdmp_p xsdpn_p xsdzn_p xsdmn_p )
-set bias_n = ( xmn1 xmn2a xmn2b xmn2c xmn2d xmn3 xmn4 xmn5 xmn6 xms2 )
-set bias_p = ( xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmp7a xmp7b xmp8a xmp8b )
+* The bias generators are their extraction, whose devices carry the extractor's numbers, so they are
+* left out of the ranking; their noise is in the total all the same.
 
 * Integrate each held phase over what the next stage samples, then rank the contributors.
 * The next stage's own switches (stage 2 sampling and summing-node switches in ph1, the back end's
@@ -134,7 +134,6 @@ foreach stage 1 2
     echo "noise: ph1, stage 1 amplifying, across the stage 2 sampling capacitors"
     noise v(sampa) vnin dec 20 10k 10G 1
     set core = xa
-    set bias = xbiasa
     set mdacs = ( xmdac1 )
     set next_n = ( xa.xmdac2.xsisp_n xa.xmdac2.xsifp_n xa.xmdac2.xsisn_n xa.xmdac2.xsifn_n xa.xmdac2.xszpn xa.xmdac2.xsznn )
     set next_p = ( xa.xmdac2.xsisp_p xa.xmdac2.xsifp_p xa.xmdac2.xsisn_p xa.xmdac2.xsifn_p xa.xmdac2.xszpp xa.xmdac2.xsznp )
@@ -142,7 +141,6 @@ foreach stage 1 2
     echo "noise: ph2, stage 2 amplifying, across the back end's capacitors"
     noise v(sampb) vnin dec 20 10k 10G 1
     set core = xb
-    set bias = xbiasb
     set mdacs = ( xmdac1 xmdac2 )
     set next_n = ( xnextb.xswp_n xnextb.xswn_n )
     set next_p = ( xnextb.xswp_p xnextb.xswn_p )
@@ -189,16 +187,6 @@ foreach stage 1 2
       let values[count] = onoise_total.m.{$core}.{$mdac}.{$dev}.msky130_fd_pr__pfet_01v8_lvt
       let count = count + 1
     end
-  end
-  foreach dev $bias_n
-    set names = ( $names {$bias}.{$dev} )
-    let values[count] = onoise_total.m.{$bias}.{$dev}.msky130_fd_pr__nfet_01v8_lvt
-    let count = count + 1
-  end
-  foreach dev $bias_p
-    set names = ( $names {$bias}.{$dev} )
-    let values[count] = onoise_total.m.{$bias}.{$dev}.msky130_fd_pr__pfet_01v8_lvt
-    let count = count + 1
   end
   foreach rank 1 2 3 4 5
     let best = -1

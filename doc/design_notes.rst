@@ -353,3 +353,11 @@ Model's sampling capacitor read from the wrong current
    now each taken with the summing nodes held, driving the references and the output in turn, and the same
    sample reads Cs1 / Cf1 = 0.9996 and 57.60 dB uncalibrated. The nominal sample at ss_cold reads the same
    capacitors to 0.01 fF both ways.
+
+Noise bench named the bias generator's schematic devices
+   The noise bench ranks the largest contributors by device name, and its list still held the bias
+   generator's schematic names after the bias became its extraction, whose devices carry the extractor's
+   numbers. ngspice reported each missing name as an error, so the sign-off voided all five runs and the
+   input_noise row went unmeasured in the run of .ci/run at commit 21d5e39, though each run had printed its
+   total. The ranking now leaves the bias generators out, and their noise stays in the total:
+   `signoff sim signoff/sinpa.toml noise --corner tt` gave 0.252 LSB rms with no error.
