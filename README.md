@@ -12,7 +12,8 @@ The circuits are hand-written SPICE on the sky130A PDK, sized from gm/ID tables 
 from the PDK's models. The core (amplifier and both MDACs) is drawn by a gdstk script, and every bench
 simulates its extraction. The bias generator, clock generator and sub-ADC are drawn with the same code, and
 the drawn core's settle row runs on all four extractions. The calibration and correction logic is synthesisable SystemVerilog and runs inside
-ngspice through d_cosim and Icarus Verilog.
+ngspice through d_cosim and Icarus Verilog. A behavioural model in Python (model/) takes its parameters from block simulations
+of the extracted core at each corner and mismatch sample, and gives the calibrated SNDR.
 
 ## Block diagram
 
@@ -46,7 +47,7 @@ ngspice through d_cosim and Icarus Verilog.
 ## Results
 
 Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in a
-run of .ci/run in a fresh clone of commit 7431ea9, at the five corners of the sign-off configuration (tt;
+run of .ci/run in a fresh clone of commit 21d5e39, except the noise row (release run at commit 581baa4), at the five corners of the sign-off configuration (tt;
 ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
 core (amplifier and both MDACs) and the bias generator are simulated from their capacitance-only
 extractions in every bench. The clock generator, sub-ADCs and comparators are schematics with junction
@@ -60,9 +61,9 @@ inner devices or a break inside it.
 | differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 |
 | output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 |
 | first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 |
-| stage 1 settling error (mV) | at most 1 | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 |
-| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0002 | 0.0011 | 0.0323 | 0.0006 | 0.0567 |
-| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 |
+| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0008 | 0.0014 | 0.0001 | 0.0578 |
+| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0021 | 0.0015 | 0.0207 | 0.0062 | 0.0599 |
+| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.138 / 0.026 | 0.394 / 0.022 | 0.431 / 0.013 | 0.137 / 0.029 | 0.174 / 0.028 |
 | output CM in the memory bench (V) | | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 |
 | upper / lower sub-ADC threshold (mV), schematic | within 30 of +-150 | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 |
 | comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.88 / 0 | 1.43 / 0 | 1.17 / 0 | 0.72 / 0 | 0.82 / 0 |
@@ -120,8 +121,8 @@ rows hold with it.
 
 The settle row of signoff/sinpa_core.toml (core_stage1_settling) takes the bias, the phases and the DAC
 selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are drawn as the next section describes, and
-simulates all four extractions. `signoff sim signoff/sinpa_core.toml settle --corner C` gives 0.0001 mV at tt, 0.0013 mV at ss_cold and
-0.0565 mV at ff_hot (at most 1 mV).
+simulates all four extractions. In the run that the Results name it gave 0.0015 to 0.0599 mV over the
+corners (at most 1 mV).
 
 ### Bias, clock generator and sub-ADC
 
@@ -191,7 +192,7 @@ single multi-finger devices, never copies made with m, which would share one dra
 with tests/cases/crossings.toml, which adds four corners to the sign-off configuration: ss at -20 C and
 1.98 V (ss_cold_high_supply), ff at 85 C and 1.62 V (ff_hot_low_supply), ss at 27 C and 1.8 V with low
 resistors and capacitors (ss_low_passives), and ff at 27 C and 1.8 V with high ones (ff_high_passives).
-Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.99 dB in stage 2, which stands in signoff/pending.
+Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.99 dB in stage 2 in the table below. A later run of the same crossing with the resized CMFB reference, whose output common mode sits higher, gave 59.50 dB (stage 1) and 59.44 dB (stage 2), which stand in signoff/pending.
 
 | bench, figure | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives | limit |
 |---|---|---|---|---|---|
@@ -223,8 +224,8 @@ back-end LSB of 256 x 1.03 = 263.68, and the ramp must stay within 2 LSB.
 | ramp error (LSB) | 0.54 | 0.80 | at most 2 |
 
 W1 moved by 7 back-end LSB, 0.68 LSB short of the ratio's prediction, which is within the resolution of
-a four-conversion average of a noiseless back end. The nominal column is the adc bench at tt on the
-schematic in this session, the other the run of `make calcase`.
+a four-conversion average of a noiseless back end. Both columns were recorded at commit 6cd5bf2, the
+nominal one from the adc bench at tt on the schematic and the other from `make calcase`.
 
 ## Behavioural model
 
@@ -352,7 +353,8 @@ its edges at 25 and 75 ns.
 | rst_n | asynchronous, synchronised inside | at most 10, no hold check |
 
 These figures are from `signoff sim signoff/sinpa.toml logic_flow --corner tt` at commit 828d5ce, which
-ran the flow on 2 threads while the machine carried three other simulations.
+ran the flow on 2 threads while the machine carried three other simulations. The run of .ci/run that the Results
+name gave the same violations and slacks, with the flow taking 285 s of wall time and 410 s of CPU time.
 
 | figure | result | specification |
 |---|---|---|
@@ -369,6 +371,21 @@ read in OpenSTA on the final database of that run, gave 1.684 ns of setup slack 
 0.169 ns of hold slack (ff, 100 C, 1.95 V). An earlier run repaired at ss, 100 C, met there with 0.662 ns
 but missed by 0.425 ns at ss, -40 C, which is why the cold library is used. Two runs with those earlier flow
 files gave the same database at every step.
+
+## Release
+
+`signoff run --release` was run once on each configuration, each in a fresh clone of commit 581baa4 with
+the drawn blocks built by `make all`:
+
+| configuration | verdict | what it lists |
+|---|---|---|
+| signoff/sinpa.toml | SIGNOFF PASS in 2356 s | spec: 35 of 35 items passed; faults: 5 of 5 planted faults caught (logic_w1_round_half_down by logic_bench, 220 mismatches at tt; mdac1_feedback_unit_on_sampling_side by sndr_uncalibrated_typical, 24.09 dB at tt; comparator_reference_uncrossed by subadc_threshold_high; compensation_crossed by amp_pm_stage1; layout_out_over_sum1 by memory_stage1); stretch rows sndr_uncalibrated (56.32 dB lowest of 80 samples) and input_noise (0.314 LSB rms worst, at ff_hot) met; not applicable: lock (no ../shared/lock beside the clone), logic, liberty, arcs, reference, rebuilt, goals |
+| signoff/sinpa_core.toml | SIGNOFF PASS in 279 s | pex, lvs and drc: 4 of 4 items passed each (sinpa_core, sinpa_bias, sinpa_clkgen, sinpa_subadc); spec: 2 of 2 items passed (core_stage1_settling on the four extractions, and its corners); not applicable: lock (no ../shared/lock beside the clone), lef, rebuilt, goals, faults |
+
+Both verdicts cover what the sign-off judges. The project's own open items in signoff/pending, which the
+sign-off prints but does not judge, stay open: the extracted clock generator's and sub-ADC's timing
+(drawn_blocks_timing), the amplifier's gain at the ff, 85 C, 1.62 V crossing (59.50 / 59.44 dB against
+60), the time of continuous integration and three benches' CPU budgets.
 
 ## Using the front end
 
@@ -415,11 +432,11 @@ The planted faults each turn a passing row into a failing one:
 | compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (-79.9 to -91.9 degrees) |
 | comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV) |
 | outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.50 to 5.57 mV) |
-| W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt, from `signoff sim` on a patched copy, not yet from a faults check) |
-| one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.09 dB against at least 50, from `signoff sim` on a patched copy of a working copy of commit cd816a3, not yet from a faults check) |
+| W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt) |
+| one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.09 dB against at least 50) |
 
-The figures in brackets are the ranges over the five corners in the faults check of the run that the
-Results name.
+The figures in brackets are the ranges over the five corners, or the one corner of the row, in the
+faults check of the run that the Results name.
 
 These are benchmarks, not timed tests. User CPU time of one run at tt on one thread, measured while the
 machine carried four to eight other simulations, which lengthens a run by up to about twice:
@@ -444,11 +461,16 @@ analysis time from 2259 to 1926 s, so the bench now uses it. KLU made the extrac
 (a 2 us run went from 555 to over 830 CPU seconds). The extracted core has 482 devices, against 160 in the
 schematic, because Magic extracts every finger as its own device.
 
-The run of .ci/run in a fresh clone of commit 7431ea9 that the Results name passed in 4349 s of wall time
-on 8 cores: `signoff run signoff/sinpa.toml` took 4183 s (3630 s of spec rows, then 551 s of planted
-faults) and ended SIGNOFF OPEN with only the rows of signoff/pending open, and `signoff run
-signoff/sinpa_core.toml` took 854 s and ended SIGNOFF PASS. That is well above the limit of 45 minutes and
-the aim of 30. The adc bench's five corners on the extracted core dominate it (about 35 CPU minutes each
-with eight simulations sharing the machine), followed by the 60 mismatch samples of the sub-ADC and the
-planted faults, which rerun amp_loop and memory at every corner once the other checks have ended. The run
-before, on the commits ahead of the drawn blocks, took 5973 s.
+The run of .ci/run in a fresh clone of commit 21d5e39 that the Results name passed in 3081 s of wall time
+on 8 cores, with an empty HOME: `signoff run signoff/sinpa.toml` took 2986 s (2292 s of spec rows, then
+693 s of planted faults) and ended SIGNOFF PASS, and `signoff run signoff/sinpa_core.toml` took 738 s and
+ended SIGNOFF PASS. For its first 13 minutes the machine also carried `signoff run --release` of
+signoff/sinpa_core.toml in another clone (load average about 18). That is above the limit of 45 minutes and
+the aim of 30, and stands in signoff/pending. The adc bench's five corners on the extracted core dominate
+it, followed by the model's 80 samples, the 60 mismatch samples of the sub-ADC, the logic's flow and the
+planted faults, which rerun amp_loop, memory and the model once the other checks have ended. The runs
+before took 4349 s (commit 7431ea9, without the model and the flow) and 5973 s (before the drawn blocks).
+
+In that run the noise bench's stretch row went unmeasured, because its list of contributors still named
+the bias generator's schematic devices (see doc/design_notes.rst); commit 581baa4 mends the bench, and the
+release run below measured the row at every corner.

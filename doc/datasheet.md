@@ -207,14 +207,14 @@ and peak currents were not measured.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | not measured | not measured | 43.2 / 4.32 |
-| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | not measured | not measured | -42.9 / -4.29 |
-| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | not measured | not measured | 0.283 / 0.0283 |
-| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | not measured | not measured | -0.0016 / -0.00016 |
+| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | 33.3 / 3.33 | 45.3 / 4.53 | 43.2 / 4.32 |
+| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | -33.1 / -3.31 | -45.1 / -4.51 | -42.9 / -4.29 |
+| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | 0.086 / 0.0086 | 0.196 / 0.0196 | 0.283 / 0.0283 |
+| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | -0.0019 / -0.00019 | -0.0018 / -0.00018 | -0.0016 / -0.00016 |
 
 The refp and refn figures are nearly equal and opposite, so nearly all of the charge that refp delivers
 returns through refn, and vcm and vcmi carry almost no net current over a period. The figures are from run
-loads (extracted), which ran the bench at tt, ss_cold and ff_hot only. The power from vdd in the next
+CI (extracted); run loads gave the same figures at tt, ss_cold and ff_hot. The power from vdd in the next
 section excludes them.
 
 ## Performance
@@ -234,9 +234,8 @@ back end (adc bench, run CI, extracted).
 | output common mode at reset release (V) | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 | |
 | power from vdd over the ramp (mW) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 | at most 6 (tt) |
 
-Run loads repeated this bench at tt, ss_cold and ff_hot with the reference-load measurements added, and
-its traces there are identical byte for byte to those of run CI, so every figure of the table is
-unchanged at those corners.
+Run loads, an earlier run of this bench at tt, ss_cold and ff_hot, gave the same figures at those
+corners.
 
 ### Amplifier
 
@@ -252,13 +251,14 @@ Loaded by its MDAC in each held phase (amp_loop), and stage 1 settling from a fu
 | first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 | at least 45 |
 | loop crossover, stage 1 / stage 2 (MHz) | 93.7 / 74.5 | 70.8 / 57.9 | 73.6 / 60.4 | 118.1 / 91.2 | 123.5 / 96.0 | |
 | feedback factor at 1 MHz, stage 1 / stage 2 | 0.381 / 0.311 | 0.391 / 0.324 | 0.394 / 0.329 | 0.364 / 0.291 | 0.363 / 0.294 | |
-| stage 1 settling error (mV) | 0.0002 | 0.0007 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.384 / 0.022 | 0.431 / 0.013 | 0.133 / 0.029 | 0.174 / 0.028 | at most 0.5 |
+| stage 1 settling error (mV) | 0.0001 | 0.0008 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
+| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.394 / 0.022 | 0.431 / 0.013 | 0.137 / 0.029 | 0.174 / 0.028 | at most 0.5 |
 | output common mode in the memory bench (V) | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 | |
 | input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
 
-The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
-periodic noise analysis.
+The noise row is from run release, because run CI voided the noise bench (its list of contributors named
+devices that the extracted bias generator no longer has). The noise is an estimate from .noise in both
+held phases plus the sampled kT/C, because ngspice has no periodic noise analysis.
 
 ![Loop gain](loop_gain.png)
 
@@ -283,6 +283,24 @@ dotted line is the end of amplification, 0.2 ns before ph1e falls, where the set
 
 All from run CI. The thresholds are found on a slow input ramp whose fine steps are 3 mV, so they read in
 steps of 3 mV. Mismatch runs at tt and ss_cold only, with fixed seeds.
+
+### Logic
+
+The logic, synthesised and routed on the PDK's sky130_fd_sc_hd cells by the OpenROAD flow (logic_flow
+bench, run CI). The flow repairs and times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries with a 5% derate. The inputs are timed from the clk edges at which the front end changes them:
+hi1 and lo1 within 10 ns of clk rising, hi2 and lo2 within 10 ns of clk falling, and dbe within 15 ns of
+clk rising; force1, f1p and f1m must settle 1 ns before clk rises and hold 10 ns, and force2, f2p and f2m
+likewise around clk falling. Those delay bounds are the constraints' own, not measured from the
+front end.
+
+| figure | result | limit |
+|---|---|---|
+| routing, DRC, antenna, slew, capacitance and fanout violations | 0 | 0 |
+| worst setup slack, slow library, 5% derate (ns) | 0.502 | at least 0 |
+| worst hold slack, fast library, 5% derate (ns) | 0.149 | at least 0 |
+| cells before filling, die | 1287, 158 x 158 um (a flow run at commit 828d5ce, whose slacks were the same) | |
+| mismatching words of the logic bench against the model's vectors, Icarus | 0 | 0 |
 
 ## Behavioural model
 
@@ -326,7 +344,7 @@ about 1% from the 255 and 127 of the converter bench, and that difference has no
 ![Drawn core](layout.png)
 
 The drawn core (amplifier and both MDACs) measures 234.3 x 243.8 um, with 0 DRC errors in KLayout's PDK
-deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` at 7431ea9). The
+deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` in run CI). The
 picture shows the routing and device layers. The project README, section Drawn core, describes the
 floorplan and the extracted wiring.
 
@@ -334,8 +352,9 @@ floorplan and the extracted wiring.
 
 | run | command | commit | figures |
 |---|---|---|---|
-| CI | `signoff run signoff/sinpa.toml`, in the run of continuous integration in a fresh clone | 7431ea9 | every table except the reference loads and the plots |
-| loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | reference loads, calibration and ramp plots (tt) |
+| CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 21d5e39 | every table of blocks and of the converter, except the noise row and the model |
+| release | `signoff run signoff/sinpa.toml --release` in a fresh clone | 581baa4 | the noise row |
+| loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | calibration and ramp plots (tt) |
 | plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
 | model-histogram | `make model-histogram`: `signoff sim signoff/sinpa.toml model --corner C --samples 40 -j 3` at ss_cold and ss_hot, then model/results.py | 80e3126 | model SNDR of 40 samples, histogram |
 | model-sweep | `make model-sweep`: the model bench at tt, nominal sample, then model/results.py at 11 input frequencies | 80e3126 | model SNDR at tt, frequency sweep, spectrum |
