@@ -13,8 +13,9 @@ Phase margin passed an unstable loop
 
 CMFB node not held by a 1 Tohm bench resistor
    The open refresh switch leaks about as much as a 0.1 Tohm resistor, so cmo sat at 0.1 V in the held-phase
-   operating point and the output went to the rail. The held-phase decks use 1 Gohm, and set the level of
-   cmo by a bisection that makes cmo match the output common mode.
+   operating point and the output went to the rail. The held-phase decks use 1 Gohm, and the level of cmo was
+   first set by a bisection that made cmo match the output common mode. A servo source on the cmo level has
+   since replaced the bisection in amp_loop.
 
 Summing nodes pulled down at ss_hot
    Junction leakage of the summing-node switches pulled the summing nodes to 0.72 V through 1 Tohm, which
@@ -27,7 +28,8 @@ CMFB stuck after the operating point
 
 PMOS loads in triode
    The stack margin was 42 mV. Widening the cascode-bias diode made it worse (-14 mV), because its VSG sets
-   the load's VSD. A narrower diode (W 1.4 um) gives 77 mV at tt.
+   the load's VSD. A narrower diode (W 1.4 um) gave 77 mV at tt. The diode (xmbpc) is W 1.8 um today, for
+   the reason in "Gain down to 63.8 dB at ss after the first headroom fix".
 
 Second-stage polarity
    sum1p was first wired to the non-inverting side for outp. It was swapped before the first simulation.
@@ -40,7 +42,8 @@ No ideal bias in the amplifier benches
    The amplifier benches fed ibias from an ideal 20 uA source, so the 14.8 uA that the bias generator gives
    at ss_cold and the 29.1 uA at ff_hot were never simulated. With the generator in every bench, the input
    pair kept only about 20 mV of VDS - VDSAT at ss_cold, because the NMOS cascode bias tracks the current.
-   The cascode-bias diode is now L 2.5 um, which gives 71 mV and 68.0 dB there.
+   Lengthening the NMOS cascode-bias diode to L 2.5 um gave 71 mV and 68.0 dB there. It was later
+   shortened to L 2.2 um, for the reason in "Stage 1 memory of 0.60 mV at ss_hot".
 
 Positive common-mode path through the tail
    A Tian probe at the first-stage load gates read a loop gain of -38 (31 dB, sign -1) from 1 kHz to 100 kHz
@@ -79,8 +82,11 @@ Stage 1 memory of 0.60 mV at ss_hot
 
 Gain of 59.99 dB at ff, 85 C, 1.62 V
    This crossing of the specification's ranges lies outside the sign-off corners. A signal-path device is
-   6 mV into triode at +-0.6 V output there, and stage 2's lowest gain is 59.99 dB on the schematic. It
-   stands in the pending list, not mended yet.
+   6 mV into triode at +-0.6 V output there, and stage 2's lowest gain was 59.99 dB on the schematic. With
+   the SC CMFB reference at 1/16 of the sinks (see "Output common mode 107 mV low at ff_hot on the
+   extraction") the output common mode sits at 0.878 V there, the output PMOS is 31 mV into triode at
+   -0.6 V, and the lowest gains are 59.50 dB (stage 1) and 59.44 dB (stage 2). The row stands in the
+   pending list, not mended yet.
 
 Stage 2 memory read through stage 1
    Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
@@ -292,8 +298,9 @@ Back end dead at ss_cold
 
 Converter run too long
    A transient step of 0.1 ns also capped the time step, and reltol 1e-4 doubled the number of points. The
-   deck uses a 1 ns step with a 2 ns ceiling and reltol 1e-3, a quarter of a back-end LSB. A run still
-   takes about 25 CPU minutes at tt, against a budget of 10.
+   deck uses a 1 ns step with a 2 ns ceiling and reltol 1e-3, a quarter of a back-end LSB. A run on the
+   schematic core then took about 25 CPU minutes at tt, against a budget of 10. The README's benchmark
+   table gives the CPU time of the current deck.
 
 Back-end code read from a moving input
    The quantizer's code was latched as ph2e fell, while the bottom-plate switches were turning off and the
@@ -307,8 +314,10 @@ Back-end code read from a moving input
 
 Cheaper time grids for the converter bench
    xtrtol=2 saved 14% of the CPU time at tt, but moved the ramp error from 0.544 to 0.497 LSB and the slope
-   from 3417.9 to 3418.5 codes per volt, so it was not adopted. KLU saved nothing on this deck. A shorter
-   power-up (0.5 us ramp, reset released 0.5 us later) saved 7%.
+   from 3417.9 to 3418.5 codes per volt, so it was not adopted then. The moving back-end code was the cause
+   (see "Back-end code read from a moving input" and "Second bench hold shared its charge"). Once the code
+   was frozen, xtrtol=2 left every figure of a run at tt unchanged to six digits, and the deck now uses it.
+   KLU saved nothing on this deck. A shorter power-up (0.5 us ramp, reset released 0.5 us later) saved 7%.
 
 
 Second bench hold shared its charge
