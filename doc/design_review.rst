@@ -5,7 +5,8 @@ The plan of the front end was reviewed before design work by reviewers who had n
 concrete cases through it by reading and arithmetic, and reported only faults that they could show. The
 table keeps each fault with its fix and the run that covers it. A second reading of the plan added the
 cases S1 to S4. A review of the first cut, by reading every netlist and deck and by short reruns in copies,
-added the cases D1 to D8.
+added the cases D1 to D8. A review of the built front end, by reading every netlist and the timing benches
+and by reruns of the extracted sub-ADC and clock generator in copies, added the cases E1 to E5.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +159,49 @@ added the cases D1 to D8.
      - The noise bench integrates what the next stage samples and leaves out the sampling switches that the
        kT/C terms count. The design notes explain the rest of the difference.
      - noise row input_noise (stretch), with the five largest contributors printed.
+   * - E1
+     - The extracted sub-ADC drove its DAC with the last cycle's code for up to 2.1 ns of the amplifying
+       phase at ss_cold, and in six cycles two selects of a stage were on together for 0.42 to 0.48 ns
+       (once dp with dm, which shorts refp to refn). The selects were enabled by amp alone while a minimum
+       lat inverter, loaded by twelve transmission gates and their wiring, still held the flip-flops on the
+       old code. The bench looked at the code 1.6 ns after amp rose, so it could not see this.
+     - high
+     - The force inputs are held by latches that are transparent while amp is low. Each select is the AND
+       of amp, the decision-valid signal of its two StrongARM stages and the code, and a forced code
+       ignores the comparators. The lat buffer is sized for its extracted load.
+     - subadc rows subadc_select_errors (every wrong select and every instant with two selects on while amp
+       is high) and subadc_select_late (amp to valid select at 1 mV of overdrive), at every corner on the
+       extraction. The planted fault subadc_select_without_valid fails subadc_select_errors.
+   * - E2
+     - The drawn comparator decided in up to 3.64 ns at 3 mV of overdrive or less on the extraction at
+       ss_cold, against 1.35 ns on the schematic, because the wiring adds 5 to 9 fF to each latch and tail
+       node. Its delay row was judged on the schematic only.
+     - high
+     - The lat buffer, latch and tail nodes get the drive and the short wiring that the extraction needs.
+     - subadc row subadc_decision_delay (lat to decision at 1 mV, at most 2.5 ns) on the extraction at
+       every corner. comparator_delay stays on the schematic comparator.
+   * - E3
+     - The clock generator's windows were centred on its schematic. On the extraction the gaps ran from 1.90
+       to 4.14 ns and the leads from 0.75 to 1.39 ns, because the routes add 10 to 30 fF to every node
+       against tap capacitors of 82 and 112 fF.
+     - high
+     - The RC taps are re-centred on the extraction with tap capacitors large against their wiring. The
+       lead stays the difference of two matched taps acting on falling edges, and the gates inside the loop
+       are sized for their wiring.
+     - clkgen rows on the extraction at every corner, and make crossings.
+   * - E4
+     - The route estimates between the blocks held the phases, selects, latch clocks and DAC selects only.
+       The adc bench drove the back end's switches from ideal sources, and the next-stage load stood for the
+       stage 2 comparators with an ideal 25 fF.
+     - medium
+     - sinpa_routes adds the residue, input, reference and bias routes, each with its coupling to the clock
+       line beside it. The back end's switches take their gates from the clock generator's phases, and the
+       next-stage load uses the comparators' own input devices.
+     - adc, settle, memory and amp_loop at every corner.
+   * - E5
+     - The README recorded a release while a binding figure (the gain at ff, 85 C, 1.62 V) stood in the
+       pending list, and several figures in the documents were stale or contradicted each other.
+     - medium
+     - The README says that the release bars were run as a trial and that no release is cut until that row
+       is met. The stale figures are mended.
+     - README, sections Release and Crossings.

@@ -192,14 +192,17 @@ single multi-finger devices, never copies made with m, which would share one dra
 with tests/cases/crossings.toml, which adds four corners to the sign-off configuration: ss at -20 C and
 1.98 V (ss_cold_high_supply), ff at 85 C and 1.62 V (ff_hot_low_supply), ss at 27 C and 1.8 V with low
 resistors and capacitors (ss_low_passives), and ff at 27 C and 1.8 V with high ones (ff_high_passives).
-Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.99 dB in stage 2 in the table below. A later run of the same crossing with the resized CMFB reference, whose output common mode sits higher, gave 59.50 dB (stage 1) and 59.44 dB (stage 2), which stand in signoff/pending.
+Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.50 dB in
+stage 1 and 59.44 dB in stage 2, which stands in signoff/pending. The amp_loop rows of the table come from
+`signoff sim tests/cases/crossings.toml amp_loop --corner C --samples 0 --schematic` at commit 0580c3b's
+circuits, the other rows from the runs that the Drawn core section names.
 
 | bench, figure | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives | limit |
 |---|---|---|---|---|---|
-| amp_loop, lowest gain stage 1 / stage 2 (dB), schematic | 75.1 / 75.1 | 60.05 / **59.99** | 71.3 / 71.3 | 66.9 / 66.8 | at least 60 |
-| amp_loop, phase margin stage 1 / stage 2 (deg), schematic | 81.4 / 83.6 | 77.7 / 81.0 | 77.5 / 80.8 | 80.6 / 82.9 | at least 55 |
-| amp_loop, CM phase margin stage 1 / stage 2 (deg), schematic | 106.8 / 107.1 | 105.0 / 105.4 | 102.3 / 102.6 | 105.3 / 105.7 | at least 45 |
-| amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic | 91.0 / 89.9 | 84.0 / 83.4 | 78.6 / 78.2 | 90.3 / 89.2 | at least 45 |
+| amp_loop, lowest gain stage 1 / stage 2 (dB), schematic | 75.1 / 75.0 | **59.50** / **59.44** | 71.0 / 71.0 | 66.8 / 66.7 | at least 60 |
+| amp_loop, phase margin stage 1 / stage 2 (deg), schematic | 81.1 / 83.5 | 77.4 / 80.7 | 76.9 / 80.5 | 80.4 / 82.8 | at least 55 |
+| amp_loop, CM phase margin stage 1 / stage 2 (deg), schematic | 106.7 / 107.0 | 105.0 / 105.4 | 102.0 / 102.3 | 105.2 / 105.7 | at least 45 |
+| amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic | 91.1 / 90.0 | 84.0 / 83.4 | 78.5 / 78.2 | 90.4 / 89.3 | at least 45 |
 | memory, stage 1 / stage 2 (mV), extracted core | 0.134 / 0.026 | 0.237 / 0.016 | 0.164 / 0.025 | 0.120 / 0.021 | at most 0.5 |
 | comparator, 1 mV decision delay (ns), wrong decisions | 1.02, 0 | 0.85, 0 | 1.10, 0 | 0.78, 0 | at most 1.5, 0 |
 | subadc, upper / lower threshold (mV) | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 | within 30 mV of +-150 |
@@ -374,6 +377,12 @@ files gave the same database at every step.
 
 ## Release
 
+No release of the front end is cut yet. The specification allows no release while a binding row stands in
+signoff/pending, and the amplifier's lowest gain at ff, 85 C, 1.62 V (59.50 dB in stage 1 and 59.44 dB in
+stage 2, against at least 60 dB) lies inside its acceptance range and stands there unmet, with no attempt
+to mend it recorded yet. Until that row is met, or shown out of reach after three recorded attempts, the
+runs below are a trial of the release bars, not a release.
+
 `signoff run --release` was run once on each configuration, each in a fresh clone of commit 581baa4 with
 the drawn blocks built by `make all`:
 
@@ -382,10 +391,10 @@ the drawn blocks built by `make all`:
 | signoff/sinpa.toml | SIGNOFF PASS in 2356 s | spec: 35 of 35 items passed; faults: 5 of 5 planted faults caught (logic_w1_round_half_down by logic_bench, 220 mismatches at tt; mdac1_feedback_unit_on_sampling_side by sndr_uncalibrated_typical, 24.09 dB at tt; comparator_reference_uncrossed by subadc_threshold_high; compensation_crossed by amp_pm_stage1; layout_out_over_sum1 by memory_stage1); stretch rows sndr_uncalibrated (56.32 dB lowest of 80 samples) and input_noise (0.314 LSB rms worst, at ff_hot) met; not applicable: lock (no ../shared/lock beside the clone), logic, liberty, arcs, reference, rebuilt, goals |
 | signoff/sinpa_core.toml | SIGNOFF PASS in 279 s | pex, lvs and drc: 4 of 4 items passed each (sinpa_core, sinpa_bias, sinpa_clkgen, sinpa_subadc); spec: 2 of 2 items passed (core_stage1_settling on the four extractions, and its corners); not applicable: lock (no ../shared/lock beside the clone), lef, rebuilt, goals, faults |
 
-Both verdicts cover what the sign-off judges. The project's own open items in signoff/pending, which the
-sign-off prints but does not judge, stay open: the extracted clock generator's and sub-ADC's timing
-(drawn_blocks_timing), the amplifier's gain at the ff, 85 C, 1.62 V crossing (59.50 / 59.44 dB against
-60), the time of continuous integration and three benches' CPU budgets.
+Both verdicts cover only what the sign-off judges, and the sign-off prints the project's own rows in
+signoff/pending without judging them. At commit 581baa4 those rows were the extracted clock generator's and
+sub-ADC's timing (drawn_blocks_timing), the gain at the ff, 85 C, 1.62 V crossing, the time of continuous
+integration and three benches' CPU budgets.
 
 ## Using the front end
 
