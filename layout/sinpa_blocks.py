@@ -53,19 +53,51 @@ def bias_plan(parts):
 def clkgen_plan(parts):
     pick = picker(parts)
 
-    # put each phase's delay passives in one row, and wrap its gates in netlist order above them
+    # Draw each phase as two equal halves, the early tap on the left and the late tap on the
+    # right, in signal order from the delay passives up to the phase drivers. Both halves and
+    # both phases share one order, so that x and y, en and pn, and the two r nodes carry equal
+    # wiring and the lead stays the schematic's.
     def phase(instance):
-        passive = pick(*[f"{instance}.{tap}.{device}"
-                         for tap, device in (("xearly", "xr"), ("xearly", "xc"), ("xlate", "xc"),
-                                             ("xlate", "xr"))])
-        gates = [n for n in under(parts, instance) if n not in passive]
-        return [passive] + wrap(gates, parts, PHASE_WIDTH)
+        def of(*names):
+            return pick(*[f"{instance}.{name}" for name in names])
+
+        def tap(name):
+            return [of(f"{name}.xr", f"{name}.xc"),
+                    of(f"{name}.xdn", f"{name}.xdp", f"{name}.xrn", f"{name}.xrp"),
+                    of(f"{name}.xsharp1.xn", f"{name}.xsharp1.xp", f"{name}.xsharp2.xn",
+                       f"{name}.xsharp2.xp")]
+
+        def driver(name):
+            return [of(f"{name}.xs.xn", f"{name}.xs.xp", f"{name}.xt.xn", f"{name}.xt.xp",
+                       f"{name}.xm.xn", f"{name}.xm.xp", f"{name}.xmb.xn", f"{name}.xmb.xp"),
+                    of(f"{name}.xb.xn", f"{name}.xb.xp"),
+                    of(f"{name}.xbb.xn", f"{name}.xbb.xp")]
+
+        early, late = tap("xearly"), tap("xlate")
+        early[2] += of("xloadx.xna", "xloadx.xpa")
+        late[2] += of("xlategate.xna", "xlategate.xpa")
+        gates = [of("xloadx.xnb", "xloadx.xpb", "xloaden.xn", "xloaden.xp", "xearlygate.xna",
+                    "xearlygate.xpa"),
+                 of("xearlygate.xnb", "xearlygate.xpb", "xlategate.xnb", "xlategate.xpb",
+                    "xsel.xn", "xsel.xp")]
+
+        # keep the tail select beside the output stages, its dummy load on the early side
+        left, right = driver("xdrve"), driver("xdrvp")
+        left[1] += of("xloadsel.xn", "xloadsel.xp")
+        right[1] += of("xselm.xn", "xselm.xp")
+        right[2] += of("xselb.xn", "xselb.xp")
+        halves = list(zip(early, late)) + [gates] + list(zip(left, right))
+        return [a + b for a, b in halves]
 
     # set the two phases side by side, with the input buffers and the comparator clocks between them
     rows = [{"L": a, "R": b} for a, b in zip(phase("xphase1"), phase("xphase2"))]
-    middle = under(parts, "xclkb", "xclkd", "xnor1", "xnor2", "xlat1a", "xlat1b", "xlat1c",
-                   "xlat2a", "xlat2b", "xlat2c")
-    for row, names in zip(rows[1:], wrap(middle, parts, MIDDLE_WIDTH)):
+    middle = [pick("xnor1.xna", "xnor1.xnb", "xnor1.xpa", "xnor1.xpb"),
+              pick("xclkb.xn", "xclkb.xp", "xclkd.xn", "xclkd.xp"),
+              pick("xnor2.xna", "xnor2.xnb", "xnor2.xpa", "xnor2.xpb"),
+              pick("xlat1a.xn", "xlat1a.xp", "xlat1b.xn", "xlat1b.xp"),
+              pick("xlat1c.xn", "xlat1c.xp", "xlat2a.xn", "xlat2a.xp"),
+              pick("xlat2b.xn", "xlat2b.xp", "xlat2c.xn", "xlat2c.xp")]
+    for row, names in zip(rows[1:], middle):
         row["C"] = names
     return rows
 
