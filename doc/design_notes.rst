@@ -159,6 +159,36 @@ Early-phase lead out of its window at the corners
    capacitance, LVT receivers, and a ratioed receiver that switches near vdd - |Vtp| bring it to 0.52 to
    0.96 ns at all five corners.
 
+Windows centred on the schematic instead of the extraction
+   On its first extraction the generator gave gaps of 1.90 to 4.14 ns and leads of 0.75 to 1.39 ns over the
+   corners. The routes add 15 to 30 fF to every node, which the 82 and 112 fF taps did not swamp, and the
+   late tap's rising edge, whose receiver trips near the supply, put a widely spread RC share into every
+   gap. Each tap's driver now discharges its RC node directly, so the taps delay falling edges only and
+   the gap is made of gate delays. The taps are 100 and 155 fF on 10 kohm, each phase is drawn as two equal
+   halves, and the gates inside the loop are sized for their wiring. On the extraction the gaps are 1.15
+   to 2.49 ns and the leads 0.518 to 0.973 ns over the corners and the crossings. The lead cannot keep a
+   wider margin, because R times C alone spreads 1.82 to 1 over those conditions against a 2 to 1 window.
+
+Gap under 1 ns once the taps delayed falling edges only
+   Without the RC share the gap fell to 0.84 ns at ff_hot. The non-overlap NORs now have narrow series
+   PMOS (1.2 um), whose slow rise into the taps' drivers restores the gap without any RC in it.
+
+Slow phase edges at ss_cold
+   The 10 to 90% rise of the loaded phase lines took 0.295 to 0.306 ns against 0.3 ns, from the 10 um
+   PMOS of the last driver stage. The last stage is now 4.5/13 um and the one before it 1.5/4 um, which
+   gives at most 0.245 ns.
+
+Complement trailing its phase at ss_cold
+   As the phase fell, its complement rose 97 ps later (193 ps on the first drawing), against 100 ps. A
+   rising tap gate output reaches the complement's driver through two PMOS in series, the NAND's pull-up
+   and the pass gate. The pass gate's PMOS is now 4 um, which gives 66 ps.
+
+Lead of phase 2 shorter than that of phase 1
+   With both phases drawn alike, lead 2 still read 5% under lead 1, because the routes left 2.9 fF between
+   phase 1's two RC nodes against 2.0 fF in phase 2, and loaded phase 2's early driver more. Phase 2's late
+   tap is 1 fF larger, trimmed on the extraction, and the two leads now agree within 1%. The trim must be
+   redone after any change to the plan.
+
 Amplifier start-up and corners
 ------------------------------
 
