@@ -161,7 +161,7 @@ Early-phase lead out of its window at the corners
 
 Windows centred on the schematic instead of the extraction
    On its first extraction the generator gave gaps of 1.90 to 4.14 ns and leads of 0.75 to 1.39 ns over the
-   corners. The routes add 15 to 30 fF to every node, which the 82 and 112 fF taps did not swamp, and the
+   corners. The routes add 10 to 30 fF to every node, which the 82 and 112 fF taps did not swamp, and the
    late tap's rising edge, whose receiver trips near the supply, put a widely spread RC share into every
    gap. Each tap's driver now discharges its RC node directly, so the taps delay falling edges only and
    the gap is made of gate delays. The taps are 100 and 155 fF on 10 kohm, each phase is drawn as two equal
@@ -184,10 +184,19 @@ Complement trailing its phase at ss_cold
    and the pass gate. The pass gate's PMOS is now 4 um, which gives 66 ps.
 
 Lead of phase 2 shorter than that of phase 1
-   With both phases drawn alike, lead 2 still read 5% under lead 1, because the routes left 2.9 fF between
+   With both phases drawn alike, lead 2 still read up to 5% under lead 1, because the routes left 2.9 fF between
    phase 1's two RC nodes against 2.0 fF in phase 2, and loaded phase 2's early driver more. Phase 2's late
    tap is 1 fF larger, trimmed on the extraction, and the two leads now agree within 1%. The trim must be
    redone after any change to the plan.
+
+Early-phase lead under mismatch
+   The rows judge the lead without mismatch. With mismatch on, four samples of the extraction at each
+   crossing gave leads of 0.483 to 0.585 ns at ss_low_passives and 0.913 to 1.070 ns at ff_high_passives,
+   so several fall outside the window. Each receiver trips near vdd - |Vtp|, on the flat tail of its RC
+   rise, where a few millivolts of threshold mismatch move the edge by tens of picoseconds, and the tap pair
+   on its schematic spreads by about 36 ps rms at tt. A receiver NMOS of 0.84/1 um cut that to about 27 ps,
+   but on the extraction it widened the spread over the crossings to 0.518 to 0.992 ns, so it was not kept.
+   This is not mended.
 
 Amplifier start-up and corners
 ------------------------------
