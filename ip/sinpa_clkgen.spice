@@ -74,7 +74,7 @@ xbb mb yb vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
 * early tap 100 fF, late tap about 155 fF, for a 0.72 ns lead at tt
 * Both are large against the 15 to 19 fF of wiring on their r nodes, and only their difference sets the lead.
 * The lead spreads 1.87 to 1 over the corners and crossings, nearly all of it from R times C (1.82 to 1),
-* so it is centred on the extraction and keeps only 3 to 5% from each end of its window.
+* so it is centred on the extraction and keeps only about 3% from each end of its window.
 xearly start x vdd vss sinpa_clkgen_delay side=6.92
 xlate start y vdd vss sinpa_clkgen_delay side={late}
 
