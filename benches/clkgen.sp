@@ -28,10 +28,10 @@ xlsel1 cm sel1 cm 0 sky130_fd_pr__nfet_01v8 w=58 l=0.15 ad=16.8 as=16.8 pd=116.6
 xlsel2 cm sel2 cm 0 sky130_fd_pr__nfet_01v8 w=58 l=0.15 ad=16.8 as=16.8 pd=116.6 ps=116.6
 
 * two comparators on each latch clock
-xc1a vdd 0 cm cm cm cm lat1 c1ap c1an sinpa_comparator
-xc1b vdd 0 cm cm cm cm lat1 c1bp c1bn sinpa_comparator
-xc2a vdd 0 cm cm cm cm lat2 c2ap c2an sinpa_comparator
-xc2b vdd 0 cm cm cm cm lat2 c2bp c2bn sinpa_comparator
+xc1a vdd 0 cm cm cm cm lat1 c1ap c1an c1aa c1ab sinpa_comparator
+xc1b vdd 0 cm cm cm cm lat1 c1bp c1bn c1ba c1bb sinpa_comparator
+xc2a vdd 0 cm cm cm cm lat2 c2ap c2an c2aa c2ab sinpa_comparator
+xc2b vdd 0 cm cm cm cm lat2 c2bp c2bn c2ba c2bb sinpa_comparator
 
 .save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(sel1) v(sel2) v(lat1) v(lat2) i(vsup) v(vdd)
 

@@ -86,10 +86,9 @@ def comparator(parts, instance):
     ]
 
 
-def matched_nets(instance):
-    # pair the two sides of a comparator
-    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in (("xa", "xb"), ("oa", "ob"),
-                                                                  ("sa", "sb"))]
+def matched_nets(instance, rails):
+    # pair the two sides of a comparator, whose set and reset rails leave it as ports
+    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in (("xa", "xb"), ("oa", "ob"))] + [rails]
 
 
 def subadc_plan(parts):
@@ -100,8 +99,9 @@ def subadc_plan(parts):
         rows.append({"L": hi, "R": lo})
 
     # fill the logic into both columns, about as wide as the capacitors
-    logic = under(parts, "xlatb", "xlatd", "xfforce", "xffp", "xffm", "xselp", "xplus", "xselm",
-                  "xminus", "xzero", "xgp", "xgm", "xgz", "xdp", "xdm", "xdz")
+    logic = under(parts, "xlatn", "xclock", "xhan", "xhwait", "xlan", "xlwait", "xplus", "xminus",
+                  "xzero", "xsp", "xsm", "xsz", "xdp", "xdm", "xdz", "xampn", "xlforce", "xlfp",
+                  "xlfm", "xfminus", "xfzero")
     return rows + [{"L": a, "R": b} for a, b in pairs(wrap(logic, parts, LOGIC_WIDTH))]
 
 
@@ -129,11 +129,13 @@ def latch_channels(instances):
     def nets(*names):
         return {f"{i}_{name}" for i in instances for name in names}
 
+    rails = {net for pair in RAILS.values() for net in pair}
     return draw.Channels(order=((), nets("tail"), {"vss"}, nets("oa"), nets("ob"), {"vdd"},
-                                nets("xa", "xb"), nets("sa", "sb")))
+                                nets("xa", "xb"), rails))
 
 
-MATCHED = {"sinpa_subadc": matched_nets("xhi") + matched_nets("xlo")}
+RAILS = {"xhi": ("hi_above", "hi_below"), "xlo": ("lo_above", "lo_below")}
+MATCHED = {"sinpa_subadc": matched_nets("xhi", RAILS["xhi"]) + matched_nets("xlo", RAILS["xlo"])}
 CHANNELS = {"sinpa_subadc": latch_channels(("xhi", "xlo"))}
 
 # The latch keeps some unequal coupling (ob beside vdd, oa nearer xa), which lowered both thresholds

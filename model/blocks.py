@@ -231,10 +231,10 @@ rinp inp_s inp 100
 rinn inn_s inn 100
 
 * the four comparators of both sub-ADCs, upper and lower
-xhi1 vdd 0 inp inn top bottom lat hi1 hib1 sinpa_comparator
-xlo1 vdd 0 inp inn bottom top lat lo1 lob1 sinpa_comparator
-xhi2 vdd 0 inp inn top bottom lat hi2 hib2 sinpa_comparator
-xlo2 vdd 0 inp inn bottom top lat lo2 lob2 sinpa_comparator
+xhi1 vdd 0 inp inn top bottom lat hi1 hib1 hi1a hi1b sinpa_comparator
+xlo1 vdd 0 inp inn bottom top lat lo1 lob1 lo1a lo1b sinpa_comparator
+xhi2 vdd 0 inp inn top bottom lat hi2 hib2 hi2a hi2b sinpa_comparator
+xlo2 vdd 0 inp inn bottom top lat lo2 lob2 lo2a lo2b sinpa_comparator
 
 .save v(inp) v(inn) v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
 
