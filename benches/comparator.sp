@@ -30,7 +30,7 @@ vinn inns 0 pwl(0 0.9250
 rinp inps inp 100
 rinn inns inn 100
 
-xdut vdd 0 inp inn refp refn clk outp outn sa sb sinpa_comparator
+xdut vdd 0 inp inn refp refn clk outp outn above below sinpa_comparator
 
 * next stage, one encoder gate on each output
 xlpn lp outp 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -166,21 +166,26 @@ let subadc_power_uw = 1e6 * pavg
 print ladder_ua subadc_power_uw
 
 * threshold of each comparator in the five-cycle sequence, by bisection
-* The ramp brackets each threshold within 3 mV. The bracket is widened by 1.5 mV a side, because the
-* sequence differs from the ramp, and four halvings leave 0.375 mV. Shell variables carry the
-* brackets from one run to the next.
+* The ramp brackets each threshold within 3 mV, but the sequence can move a threshold just out of the
+* step where the ramp found it, so the bracket is widened by 1.5 mV a side and four halvings leave
+* 0.375 mV. A threshold that stays outside the widened bracket fails the delay rows.
+* Shell variables carry the brackets from one run to the next, because each run has its own plot.
 let bound = lo_below - 1.5m
 set low0 = "$&bound"
 set low3 = "$&bound"
+set start_low0 = "$&bound"
 let bound = lo_at + 1.5m
 set high0 = "$&bound"
 set high3 = "$&bound"
+set start_high0 = "$&bound"
 let bound = hi_below - 1.5m
 set low1 = "$&bound"
 set low2 = "$&bound"
+set start_low1 = "$&bound"
 let bound = hi_at + 1.5m
 set high1 = "$&bound"
 set high2 = "$&bound"
+set start_high1 = "$&bound"
 set select_so_far = "$&select_errors"
 alterparam ramp=0
 alterparam trial=1
@@ -299,6 +304,14 @@ while k lt 4
   let worst_decision = (decision gt worst_decision) * decision + (decision le worst_decision) * worst_decision
   let worst_late = (late gt worst_late) * late + (late le worst_late) * worst_late
   let k = k + 1
+end
+let stuck = ($low0 eq $start_low0) + ($high0 eq $start_high0) + ($low3 eq $start_low0)
+let stuck = stuck + ($high3 eq $start_high0) + ($low1 eq $start_low1) + ($high1 eq $start_high1)
+let stuck = stuck + ($low2 eq $start_low1) + ($high2 eq $start_high1)
+if stuck gt 0
+  echo "a threshold lies outside its bisection bracket"
+  let worst_decision = 1u
+  let worst_late = 1u
 end
 let decision_delay_ns = 1e9 * worst_decision
 let select_late_ns = 1e9 * worst_late

@@ -150,6 +150,34 @@ Sub-ADC threshold found among the coarse steps
    One sample read -117 mV because its threshold lay outside the fine part of the ramp, where the input
    steps 26 mV a cycle. The fine steps now cover 36 mV on each side of both thresholds, at 3 mV a cycle.
 
+Stale DAC code at the start of the amplifying phase
+   On the extraction at ss_cold the sub-ADC drove a wrong select for up to 2.1 ns in 9 of 77 cycles, and
+   twice two selects of the stage at once for about 0.45 ns. The selects were enabled by amp alone, while
+   the flip-flops behind a minimum lat buffer (about 27 fF of load) and five gate levels still held the
+   last code. Each select is now the AND of amp, the decision-valid signal of both comparators and the
+   code, all taken from the comparators' precharged rails, which are low until this cycle's decision.
+   A code bit that turns a select off comes straight from a rail, one gate ahead of the valid that turns
+   it on. The force inputs are held by latches that close as amp rises. The bench now reads every time
+   point while amp is high, and found no wrong or double select at ss_cold.
+
+Sub-ADC encoder slow on the extraction
+   Each gate of the new encoder took 0.3 to 0.6 ns at ss_cold, and a select came 2.7 ns after its rail,
+   because the logic rows put 20 to 45 fF of wire on every net. Two gate levels fewer, select gates with
+   2 um devices and 2 / 5 um drivers bring the rail to select time to about 1.2 ns.
+
+Comparator memory without the precharge of the pair drains
+   Without xpxa and xpxb the decision at 1 mV came 0.6 ns sooner, but each threshold moved by 9 to 16 mV
+   towards the last decision. The drains then charge only through the latch NMOS, and the side whose
+   output node was low starts later. The drains keep their own precharge, now with 0.42 um devices.
+
+Drawn comparator slower than its schematic
+   At 1 mV the drawn comparator took 3.2 to 3.6 ns from lat to its output at ss_cold against 1.35 ns on
+   the schematic. The input and reference pairs (L 1 um) pass about 40 uA in all at ss, -20 C, and the
+   drawing about doubles the capacitance that they discharge on xa, xb, oa and ob (15 to 18 fF of wire
+   each). LVT latch NMOS, 0.42 um precharge devices, a 2 um latch PMOS and a local clock buffer give
+   3.3 ns on the extraction and 1.09 ns on the schematic at ss_cold, so the 2.5 ns budget is not met yet.
+   Spacing the latch tracks from the supplies in the routing channels saved under 1 fF a node.
+
 Clock generator
 ---------------
 

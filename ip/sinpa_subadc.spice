@@ -23,13 +23,14 @@ xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .ends sinpa_subadc_nor
 
 * three-input NOR
+* W 6 PMOS stacks raise the code through about 30 fF of wire
 .subckt sinpa_subadc_nor3 a b c y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends sinpa_subadc_nor3
 
 * four-input NOR
@@ -38,13 +39,14 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnd y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpd y d m3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpc m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpd y d m3 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends sinpa_subadc_nor4
 
 * select gate, y = not (on (force code_forced + free code))
+* W 2 devices pull the output down through three in series
 .subckt sinpa_subadc_select on force forced free code y vdd vss
 xnon y on n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnf1 n1 force n2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,7 +94,7 @@ xctop top vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcbottom bottom vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * latch clock buffer for both comparators
-* About 20 fF of clock gates and 30 fF of wire, driven within 0.1 ns at ss, -20 C.
+* About 20 fF of clock gates and 35 fF of wire, reached 0.18 ns after lat at ss, -20 C.
 xlatn lat latn vdd vss sinpa_subadc_inv wn=1.5 wp=4
 xclock latn clock vdd vss sinpa_subadc_inv wn=3 wp=8
 
@@ -101,10 +103,11 @@ xhi vdd vss inp inn top bottom clock hi hib hi_above hi_below sinpa_comparator
 xlo vdd vss inp inn bottom top clock lo lob lo_above lo_below sinpa_comparator
 
 * decision of this cycle from the precharged rails, low until each comparator decides
-xhan hi_above hi_above_n vdd vss sinpa_subadc_inv wn=1 wp=1
-xlan lo_above lo_above_n vdd vss sinpa_subadc_inv wn=1 wp=1
-xhwait hi_above hi_below hi_waiting vdd vss sinpa_subadc_nor wn=0.84 wp=2
-xlwait lo_above lo_below lo_waiting vdd vss sinpa_subadc_nor wn=0.84 wp=2
+* wide NMOS for the falling edges that enable the code gates
+xhan hi_above hi_above_n vdd vss sinpa_subadc_inv wn=2 wp=1
+xlan lo_above lo_above_n vdd vss sinpa_subadc_inv wn=2 wp=1
+xhwait hi_above hi_below hi_waiting vdd vss sinpa_subadc_nor wn=2 wp=2
+xlwait lo_above lo_below lo_waiting vdd vss sinpa_subadc_nor wn=2 wp=2
 
 * code gated by the valid of both comparators
 * A code bit that turns a select off comes straight from a rail, one gate ahead of the valid that
@@ -124,7 +127,7 @@ xfminus fp_q fm_n forced_minus vdd vss sinpa_subadc_nor wp=1
 xfzero fp_q fm_q forced_zero vdd vss sinpa_subadc_nor wp=1
 
 * select by amp, forced or free, and drive the DAC switches
-* 30 fF of switch gates and 10 fF of wire in about 150 ps
+* 30 fF of switch gates and about 10 fF of route on each select
 xsp amp force_q fp_q force_n plus dpn vdd vss sinpa_subadc_select
 xsm amp force_q forced_minus force_n minus dmn vdd vss sinpa_subadc_select
 xsz amp force_q forced_zero force_n zero dzn vdd vss sinpa_subadc_select

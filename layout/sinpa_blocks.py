@@ -82,13 +82,15 @@ def comparator(parts, instance):
         [f"{instance}.{name}#1" for name in ("xin2", "xref1", "xin1", "xref2")],
         pick("xpxa", "xlp1", "xln1", "xtail", "xln2", "xlp2", "xpxb"),
         pick("xpa", "xsap", "xsan", "xsbn", "xsbp", "xpb"),
+        pick("xsa1p", "xsa1n", "xsa2n", "xsa2p", "xsb2p", "xsb2n", "xsb1n", "xsb1p"),
         pick("xrp1", "xrp2", "xrn1", "xrn2", "xsn1", "xsn2", "xsp1", "xsp2"),
     ]
 
 
 def matched_nets(instance, rails):
     # pair the two sides of a comparator, whose set and reset rails leave it as ports
-    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in (("xa", "xb"), ("oa", "ob"))] + [rails]
+    sides = (("xa", "xb"), ("oa", "ob"), ("sa", "sb"), ("sab", "sbb"))
+    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in sides] + [rails]
 
 
 def subadc_plan(parts):
@@ -130,8 +132,8 @@ def latch_channels(instances):
         return {f"{i}_{name}" for i in instances for name in names}
 
     rails = {net for pair in RAILS.values() for net in pair}
-    return draw.Channels(order=((), nets("tail"), {"vss"}, nets("oa"), nets("ob"), {"vdd"},
-                                nets("xa", "xb"), rails))
+    return draw.Channels(order=((), nets("tail"), {"vss"}, None, nets("oa"), nets("ob"), None,
+                                {"vdd"}, nets("xa", "xb"), nets("sa", "sb", "sab", "sbb") | rails))
 
 
 RAILS = {"xhi": ("hi_above", "hi_below"), "xlo": ("lo_above", "lo_below")}
