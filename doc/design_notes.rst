@@ -162,21 +162,35 @@ Stale DAC code at the start of the amplifying phase
 
 Sub-ADC encoder slow on the extraction
    Each gate of the new encoder took 0.3 to 0.6 ns at ss_cold, and a select came 2.7 ns after its rail,
-   because the logic rows put 20 to 45 fF of wire on every net. Two gate levels fewer, select gates with
-   2 um devices and 2 / 5 um drivers bring the rail to select time to about 1.2 ns.
+   because the logic rows put 20 to 60 fF of wire on every net. Two gate levels fewer, wider first gates
+   and code stacks, select gates with 2 um devices and 2 / 5 um drivers bring the rail to select time to
+   about 0.9 ns.
 
 Comparator memory without the precharge of the pair drains
    Without xpxa and xpxb the decision at 1 mV came 0.6 ns sooner, but each threshold moved by 9 to 16 mV
-   towards the last decision. The drains then charge only through the latch NMOS, and the side whose
-   output node was low starts later. The drains keep their own precharge, now with 0.42 um devices.
+   towards the last decision. The drains then charge only through the latch NMOS, whose gate on the side
+   that decided last rises later. The drains keep their own precharge, now with 0.42 um devices.
 
 Drawn comparator slower than its schematic
    At 1 mV the drawn comparator took 3.2 to 3.6 ns from lat to its output at ss_cold against 1.35 ns on
    the schematic. The input and reference pairs (L 1 um) pass about 40 uA in all at ss, -20 C, and the
    drawing about doubles the capacitance that they discharge on xa, xb, oa and ob (15 to 18 fF of wire
-   each). LVT latch NMOS, 0.42 um precharge devices, a 2 um latch PMOS and a local clock buffer give
-   3.3 ns on the extraction and 1.09 ns on the schematic at ss_cold, so the 2.5 ns budget is not met yet.
-   Spacing the latch tracks from the supplies in the routing channels saved under 1 fF a node.
+   each). The set and reset inverters also drove about 70 fF of rail to the encoder, so the SR latch set
+   late. LVT latch NMOS, 0.42 um precharge devices, a 2 um latch PMOS, a local clock buffer, and two
+   inverters that carry each rail to the encoder bring the extracted delay to about 3.0 ns at ss_cold,
+   against 1.1 ns on the schematic, so the 2.5 ns budget is not met yet. Spacing the latch tracks from the
+   supplies in the routing channels saved under 1 fF a node. The remaining step needs a denser drawing
+   of the latch, with shorter tracks on xa, xb, oa and ob.
+
+Bisection of the thresholds lost its brackets
+   The 1 mV levels came out empty after the first search run, because a vector made with let belongs to
+   the plot of its run, and each tran starts a new plot. The brackets and the search levels are kept in
+   shell variables (set), which every plot sees.
+
+Sub-ADC threshold moved by the 1 mV sequence
+   The threshold found by the ramp lay just outside its 3 mV step in the five-cycle sequence that the
+   delay rows use, so a bisection inside that step ended on its edge. The bracket is widened by 1.5 mV a
+   side, and a search that ends on an edge fails the delay rows.
 
 Clock generator
 ---------------
