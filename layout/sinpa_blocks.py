@@ -140,10 +140,11 @@ RAILS = {"xhi": ("hi_above", "hi_below"), "xlo": ("lo_above", "lo_below")}
 MATCHED = {"sinpa_subadc": matched_nets("xhi", RAILS["xhi"]) + matched_nets("xlo", RAILS["xlo"])}
 CHANNELS = {"sinpa_subadc": latch_channels(("xhi", "xlo"))}
 
-# The latch keeps some unequal coupling (ob beside vdd, oa nearer xa), which lowered both thresholds
-# by 6 to 12 mV on the extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on
-# xhi_xa, 0.5 fF on xlo_xa) bring them back within 1 mV of the schematic. Resize these after any
-# change to the comparator's plan or channels, because each 0.1 fF moves a threshold by about 1.2 mV.
+# The latch keeps some unequal coupling (oa nearer xa), which lowered both thresholds by 6 to 12 mV
+# on the first extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on xhi_xa,
+# 0.5 fF on xlo_xa) raised them to within 1 mV of the schematic. With the LVT latch and the rail
+# buffers the drawn thresholds sit at 144.6 and -146.4 mV at tt. Resize these after any change to the
+# comparator's plan or channels. In the first drawing each 0.1 fF moved a threshold by about 1.2 mV.
 LENGTHEN = {"sinpa_subadc": {"xhi_xa": (3, 9.4), "xlo_xa": (3, 5.9)}}
 
 BLOCKS = {
