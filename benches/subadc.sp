@@ -35,7 +35,10 @@ vinn inns 0 pwl(
 + 6710n {0.9-0.1500*ramp} 6800n {0.9-0.1500*ramp} 6800.2n {0.9-0.1250*ramp} 7000n {0.9-0.1250*ramp} 7000.2n {0.9+0.1250*ramp} 7300n {0.9+0.1250*ramp}
 + 7300.2n {0.9-0.1250*ramp} 7400n {0.9-0.1250*ramp} 7400.2n 0.9 7700n 0.9)
 
-* levels at 1 mV from each comparator's own threshold, zero during the ramp
+* levels at 1 mV beyond each comparator's own threshold, zero during the ramp
+* A threshold is the input difference at which the comparator flips in its cycle, found by bisection,
+* so it holds the ladder taps, the kickback and the comparator's own offset. 1 mV of overdrive is 1 mV
+* of input difference beyond it.
 * The five cycles are -0.3 V, lo rising, hi rising, hi falling and lo falling, so that each
 * decision flips its SR latch.
 .param ramp=1 trial=0 lo_up=-0.15 hi_up=0.15 hi_down=0.15 lo_down=-0.15
@@ -100,7 +103,7 @@ let thr_hi_mv = 500 * (hi_at + hi_below)
 let thr_lo_mv = 500 * (lo_at + lo_below)
 print thr_hi_mv thr_lo_mv
 
-* selects while amp is high, at every time point
+* read the selects while amp is high, at every time point
 let amp_on = v(amp) gt vh
 let p_on = v(dp) gt vh
 let m_on = v(dm) gt vh
@@ -165,7 +168,7 @@ meas tran pavg avg psup from=100n to=7700n
 let subadc_power_uw = 1e6 * pavg
 print ladder_ua subadc_power_uw
 
-* threshold of each comparator in the five-cycle sequence, by bisection
+* find the threshold of each comparator in the five-cycle sequence by bisection
 * The ramp brackets each threshold within 3 mV, but the sequence can move a threshold just out of the
 * step where the ramp found it, so the bracket is widened by 1.5 mV a side and four halvings leave
 * 0.375 mV. A threshold that stays outside the widened bracket fails the delay rows.
@@ -235,7 +238,7 @@ repeat 4
   set step = "$&next"
 end
 
-* 1 mV of overdrive from the middle of each final bracket: lo rising, hi rising, hi falling, lo falling
+* set 1 mV of overdrive from the middle of each final bracket: lo rising, hi rising, hi falling, lo falling
 let level0 = ($low0 + $high0) / 2 + 1m
 let level1 = ($low1 + $high1) / 2 + 1m
 let level2 = ($low2 + $high2) / 2 - 1m
@@ -249,7 +252,7 @@ tran 2n 500n
 echo "simulated the 1 mV decisions"
 let vh = 0.5 * vecmax(v(vdd))
 
-* lat to the SR latch output, and amp to the select, in each 1 mV cycle
+* time lat to the SR latch output, and amp to the select, in each 1 mV cycle
 * A decision or select that never comes counts as 1 us.
 let worst_decision = 0
 let worst_late = 0
@@ -317,7 +320,7 @@ let decision_delay_ns = 1e9 * worst_decision
 let select_late_ns = 1e9 * worst_late
 print decision_delay_ns select_late_ns
 
-* wrong or double selects in the 1 mV cycles: -1, 0, +1, 0, -1
+* count wrong or double selects in the 1 mV cycles, whose codes are -1, 0, +1, 0, -1
 let amp_on = v(amp) gt vh
 let p_on = v(dp) gt vh
 let m_on = v(dm) gt vh
