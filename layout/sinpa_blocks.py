@@ -114,14 +114,15 @@ def comparator(parts, instance):
         [f"{instance}.{name}#1" for name in ("xin2", "xref1", "xin1", "xref2")],
         pick("xpxa", "xlp1", "xln1", "xtail", "xln2", "xlp2", "xpxb"),
         pick("xpa", "xsap", "xsan", "xsbn", "xsbp", "xpb"),
+        pick("xsa1p", "xsa1n", "xsa2n", "xsa2p", "xsb2p", "xsb2n", "xsb1n", "xsb1p"),
         pick("xrp1", "xrp2", "xrn1", "xrn2", "xsn1", "xsn2", "xsp1", "xsp2"),
     ]
 
 
-def matched_nets(instance):
-    # pair the two sides of a comparator
-    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in (("xa", "xb"), ("oa", "ob"),
-                                                                  ("sa", "sb"))]
+def matched_nets(instance, rails):
+    # pair the two sides of a comparator, whose set and reset rails leave it as ports
+    sides = (("xa", "xb"), ("oa", "ob"), ("sa", "sb"), ("sab", "sbb"))
+    return [(f"{instance}_{a}", f"{instance}_{b}") for a, b in sides] + [rails]
 
 
 def subadc_plan(parts):
@@ -132,8 +133,9 @@ def subadc_plan(parts):
         rows.append({"L": hi, "R": lo})
 
     # fill the logic into both columns, about as wide as the capacitors
-    logic = under(parts, "xlatb", "xlatd", "xfforce", "xffp", "xffm", "xselp", "xplus", "xselm",
-                  "xminus", "xzero", "xgp", "xgm", "xgz", "xdp", "xdm", "xdz")
+    logic = under(parts, "xlatn", "xclock", "xhan", "xhwait", "xlan", "xlwait", "xplus", "xminus",
+                  "xzero", "xsp", "xsm", "xsz", "xdp", "xdm", "xdz", "xampn", "xlforce", "xlfp",
+                  "xlfm", "xfminus", "xfzero")
     return rows + [{"L": a, "R": b} for a, b in pairs(wrap(logic, parts, LOGIC_WIDTH))]
 
 
@@ -161,17 +163,20 @@ def latch_channels(instances):
     def nets(*names):
         return {f"{i}_{name}" for i in instances for name in names}
 
-    return draw.Channels(order=((), nets("tail"), {"vss"}, nets("oa"), nets("ob"), {"vdd"},
-                                nets("xa", "xb"), nets("sa", "sb")))
+    rails = {net for pair in RAILS.values() for net in pair}
+    return draw.Channels(order=((), nets("tail"), {"vss"}, None, nets("oa"), nets("ob"), None,
+                                {"vdd"}, nets("xa", "xb"), nets("sa", "sb", "sab", "sbb") | rails))
 
 
-MATCHED = {"sinpa_subadc": matched_nets("xhi") + matched_nets("xlo")}
+RAILS = {"xhi": ("hi_above", "hi_below"), "xlo": ("lo_above", "lo_below")}
+MATCHED = {"sinpa_subadc": matched_nets("xhi", RAILS["xhi"]) + matched_nets("xlo", RAILS["xlo"])}
 CHANNELS = {"sinpa_subadc": latch_channels(("xhi", "xlo"))}
 
-# The latch keeps some unequal coupling (ob beside vdd, oa nearer xa), which lowered both thresholds
-# by 6 to 12 mV on the extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on
-# xhi_xa, 0.5 fF on xlo_xa) bring them back within 1 mV of the schematic. Resize these after any
-# change to the comparator's plan or channels, because each 0.1 fF moves a threshold by about 1.2 mV.
+# The latch keeps some unequal coupling (oa nearer xa), which lowered both thresholds by 6 to 12 mV
+# on the first extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on xhi_xa,
+# 0.5 fF on xlo_xa) raised them to within 1 mV of the schematic. With the LVT latch and the rail
+# buffers the drawn thresholds sit at 144.6 and -146.4 mV at tt. Resize these after any change to the
+# comparator's plan or channels. In the first drawing each 0.1 fF moved a threshold by about 1.2 mV.
 LENGTHEN = {"sinpa_subadc": {"xhi_xa": (3, 9.4), "xlo_xa": (3, 5.9)}}
 
 BLOCKS = {
