@@ -44,10 +44,18 @@ test: rtl
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# drawn core and blocks, build/gds/sinpa_core.gds, sinpa_bias.gds, sinpa_clkgen.gds and sinpa_subadc.gds
+# drawn core and blocks, build/gds/sinpa_core.gds, sinpa_bias.gds, sinpa_clkgen.gds and sinpa_subadc.gds,
+# and their reduced extractions in build/reduced
+# Extract through layout/extract.toml, because a configuration that names a reduced netlist as a cell's
+# extraction writes that netlist back in place of Magic's.
+DRAWN := sinpa_core sinpa_bias sinpa_clkgen sinpa_subadc
 layout:
 	python3 layout/sinpa_core.py
 	python3 layout/sinpa_blocks.py
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	    python3 tools/reduce_extraction.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 # picture of the drawn core for the documents
 layout-picture: layout
