@@ -55,7 +55,7 @@ xcore vdd 0 vinp vinn refp refn vcm vcmi ibias outp outn outp outn cmg cmg d1p d
 
 * routes between the blocks, as in the top level
 xroutes 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 d1p d1m d1z d2p d2m d2z
-+ sinpa_routes
++ vinp vinn outp outn refp refn vcm ibias sinpa_routes
 
 * back end input, two units a side sampled in ph2 with the bottom plates opened first
 xbacknp outp ph2 backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -16,6 +16,6 @@ xcore vdd vss vinp vinn refp refn vcm vcmi ibias resp resn resp resn cmg cmg d1p
 
 * routes between the drawn blocks, estimated until the top level is drawn
 xroutes vss ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 d1p d1m d1z d2p d2m d2z
-+ sinpa_routes
++ vinp vinn resp resn refp refn vcm ibias sinpa_routes
 
 .ends sinpa_frontend

@@ -480,6 +480,7 @@ SETTLED_DECK = """\
 .include {header}
 .include {netlist}
 .include {root}/ip/sinpa_subadc.spice
+.include {root}/ip/sinpa_routes.spice
 
 * supply and references, 10 ohm and 100 pF each
 vsupply vdd 0 {{vdd}}
@@ -519,6 +520,10 @@ xsub1 vdd 0 vinp vinn refp refn lat1 ph1 force1 f1p f1m d1p d1m d1z hi1 lo1 sinp
 xsub2 vdd 0 outp outn refp refn lat2 ph2 force2 f2p f2m d2p d2m d2z hi2 lo2 sinpa_subadc
 xcore vdd 0 vinp vinn refp refn vcm vcmi ibias outp outn outp outn cmg cmg d1p d1m d1z d2p d2m d2z
 + ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 sinpa_core
+
+* routes between the blocks, as in the top level
+xroutes 0 ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb sel1 sel2 lat1 lat2 d1p d1m d1z d2p d2m d2z
++ vinp vinn outp outn refp refn vcm ibias sinpa_routes
 
 * back end input, two units a side sampled in ph2 with the bottom plates opened first
 xbacknp outp ph2 backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
