@@ -48,24 +48,21 @@ xfrontend vdd 0 vinp vinn refp refn vcm vcmi clk force1 f1p f1m force2 f2p f2m h
 
 * back end: two 50 fF units a side sample the output in ph2 through kit switches, bottom plate first;
 * LVT transmission gates as in the stage 2 MDAC, because regular-threshold ones barely turn on at ss, 1.62 V.
-* Take their gate drive from the front end's own phases, as the back end's first stage would, because fixed
-* bench pulses start sampling before stage 2 has frozen its sample at the fast corners.
-esample sample 0 xfrontend.ph2 0 1
-esampleb sampleb 0 xfrontend.ph2b 0 1
-ebottom bottom 0 xfrontend.ph2e 0 1
-ebottomb bottomb 0 xfrontend.ph2eb 0 1
-xbacknp resp sample backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbackpp resp sampleb backp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Their gates sit on the front end's own phase nets, as the back end's first stage would, so the clock
+* generator drives their load. Fixed bench pulses started sampling before stage 2 had frozen its sample at
+* the fast corners.
+xbacknp resp xfrontend.ph2 backp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbackpp resp xfrontend.ph2b backp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbackp1 backp bottomp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbackp2 backp bottomp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xbottomnp bottomp bottom vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottompp bottomp bottomb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbacknn resn sample backn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbackpn resn sampleb backn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbottomnp bottomp xfrontend.ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbottompp bottomp xfrontend.ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbacknn resn xfrontend.ph2 backn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbackpn resn xfrontend.ph2b backn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcbackn1 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbackn2 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xbottomnn bottomn bottom vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottompn bottomn bottomb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbottomnn bottomn xfrontend.ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbottompn bottomn xfrontend.ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ideal 8-bit quantizer of the held value
 * A bench track-and-hold follows the differential top-plate voltage while clk is low and holds it as clk rises,
@@ -147,6 +144,10 @@ save clk clkq rstn done dout w1 w2 vind resd outcm i(vsupply) i(vrefp) i(vrefn) 
 * with and without it gave the same cycles, weights, slope and ramp error, and powers 0.03% apart.
 set xtrtol=2
 tran 1n 8.2u 0 2n
+
+* print the run's time points, iterations and equations for the CPU benchmark
+rusage all
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

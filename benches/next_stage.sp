@@ -1,10 +1,17 @@
 * Sinpa next-stage load of the amplifier output
 
-* Stage 2 comparator inputs, one W 2 L 1 gate of each comparator a side in saturation, and the back
-* end's two units a side through a switch that is closed in ph2 (on high, onb low).
+* Stage 2 comparator inputs, the input device of each comparator a side, and the back end's two units a
+* side through a switch that is closed in ph2 (on high, onb low).
 .subckt next_stage vdd fbp fbn on onb vcm_dc
-ccp fbp 0 25f
-ccn fbn 0 25f
+
+* comparator input devices as in a deciding comparator, drain precharged to vdd and the tail switch on
+* Their drains and sources sit on DC nets, so the outputs see the gate capacitance alone.
+xcompap vdd fbp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompbp vdd fbp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompan vdd fbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcompbn vdd fbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* back end units
 xbep1 bep 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xbep2 bep 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xben1 ben 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
