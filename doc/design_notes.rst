@@ -261,6 +261,25 @@ Sub-ADC code errors on the extraction at ss
    the wiring of the encoder and the DAC drivers is the likely cause. It is not mended yet, and
    signoff/sinpa.toml simulates the sub-ADC from its schematic.
 
+Extraction simulated finger by finger
+   Magic extracts every finger as its own device, so the extracted core held 482 devices against 160 in its
+   schematic, each with its own body network. At tt amp_loop took 289 CPU seconds and the converter bench
+   2555 (`signoff sim signoff/sinpa.toml BENCH --corner tt`). make layout now reduces the extractions of
+   the drawn blocks with tools/reduce_extraction.py, which merges parallel fingers (same model, nets, W and
+   L) into one call with m and mult and keeps every capacitor and net, and both configurations simulate the
+   reduced core and bias generator. The core drops to 128 transistors and its 68 capacitor units. m keeps
+   the finger width, because the kit's corner shift of the threshold depends on the instance width, and as
+   one W 46 um device the output stage's 1.15 um fingers would shift 10 mV less at ff. mult draws the
+   mismatch for the whole area. At tt every amp_loop figure was unchanged to six digits in 99 CPU seconds,
+   the settle error moved from 0.0001 to 0.0004 mV, and the converter bench gave the same calibration
+   cycles, weights, slope, ramp error and power in 1342 CPU seconds.
+
+Reduced extraction read back its own output
+   make layout first extracted through signoff/sinpa_core.toml, which names the reduced netlist as the
+   core's extraction, so `signoff extract` wrote that netlist back in place of Magic's, and the reduction
+   read its own output. A redrawn core, such as the layout fault's, would never have reached the benches.
+   The build now extracts through layout/extract.toml, which names no netlist of its own.
+
 Clock generator out of its windows on its extraction
    Once drawn, the clock generator missed its windows: gaps of 4.14 and 4.08 ns at ss_cold (1 to 3 ns
    allowed) and leads of 1.26 and 1.39 ns at ss_hot (0.5 to 1 ns allowed). The channel router put 10 to 30
@@ -333,6 +352,31 @@ Route estimates missing from two benches
    with no wiring on the phases, selects and latch clocks. The estimates now sit in their own cell,
    sinpa_routes, which the top level and both benches instantiate. With it, memory gave 0.431 mV (stage 1)
    and 0.013 mV (stage 2) at ss_hot and settle 0.0008 mV at ss_cold (`signoff sim` at commit 479ec13).
+
+Route estimates missing between the blocks
+   The top level estimated only the phases, selects, latch clocks and DAC selects. The routes of the input
+   to sub-ADC 1, of the residue to sub-ADC 2 and the back end, of the references, vcm and ibias, and their
+   coupling to the clock lines beside them were missing. sinpa_routes now holds them, sized as met3 tracks
+   at minimum pitch on a top plan written in the cell, with both sides of each pair coupled alike. They add
+   17.6 fF between resp and resn, and 6 fF to ph2 and 3.6 fF to lat2 on each of them. At tt the converter's
+   ramp error, weights and calibration cycles were unchanged, and its power rose from 2.10659 to 2.10904 mW
+   with these routes and the back end's gates on the phases (next entry). In memory, stage 1 rose from
+   0.1379 to 0.1458 mV and stage 2 from 0.0255 to 0.0259 mV (0.5 mV allowed), and the settle error stayed
+   at 0.0001 mV.
+
+Back-end switches driven by ideal copies of the phases
+   The converter bench drove its back-end switches from ideal voltage-controlled copies of the front end's
+   ph2, ph2b, ph2e and ph2eb, so the clock generator never carried their gates. The switches now take
+   their gates from the front end's phase nets by node name (xfrontend.ph2). In a 0.9 us run at tt, ph2's
+   rise from 10% to 90% of the supply took 308 ps against 300 ps with the copies, and its fall 235 ps
+   against 230 ps, which shows that the load reaches the phase.
+
+Next-stage load stood in by an ideal capacitor
+   The next-stage load of amp_loop, noise and the model stood for the stage 2 comparators with an ideal 25
+   fF a side. It now holds one input device of each comparator a side (nfet_01v8, W 2 um, L 1 um), with
+   its drain at the supply and its source at ground as in a deciding comparator, so the load is the real
+   gate capacitance, 11.1 fF a device at 0.9 V (14.3 fF once its drain has fallen). The amplifier's phase
+   margins at tt moved by under 0.01 degrees.
 
 Model's held-output servo missed its target
    The model's core deck holds the amplifier output at each level of its DC sweep with a servo of gain 10
