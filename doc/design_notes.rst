@@ -198,6 +198,14 @@ Sub-ADC threshold moved by the 1 mV sequence
    delay rows use, so a bisection inside that step ended on its edge. The bracket is widened by 1.5 mV a
    side, and a search that ends on an edge fails the delay rows.
 
+Sub-ADC bench too long for its mismatch samples
+   With the 1 mV decisions and their bisection added, one run of the sub-ADC bench on the extraction took
+   about 3 CPU minutes, and the 60 mismatch samples of the threshold rows rerun the whole deck. The 1 mV
+   decisions moved to their own deck (subadc_timing), which runs at the five corners only and searches each
+   threshold over the 60 mV window of the threshold rows in eight halvings. The ramp deck runs at reltol
+   1e-3, a third of its 3 mV step, which halved its run at tt (128 to 62 CPU seconds) and left its
+   thresholds, code errors and select errors unchanged at tt, ss_cold and ff_hot.
+
 Clock generator
 ---------------
 
@@ -495,3 +503,12 @@ Noise bench named the bias generator's schematic devices
    input_noise row went unmeasured in the run of .ci/run at commit 21d5e39, though each run had printed its
    total. The ranking now leaves the bias generators out, and their noise stays in the total:
    `signoff sim signoff/sinpa.toml noise --corner tt` gave 0.252 LSB rms with no error.
+
+Model's thresholds taken from bare schematic comparators
+   The model's threshold ramp drove four schematic comparators with bench ladder taps, so its thresholds
+   never saw the drawn sub-ADC's ladder, wiring or encoder load. The ramp now drives two extracted
+   sub-ADCs, one a stage, each with its own mismatch draw and its DAC switch gates as load. That took a
+   model sample at tt from about 24 to 156 CPU seconds. reltol 1e-3 in the ramp deck, a sixth of its 6 mV
+   step, brought it to 93 s with the same thresholds within 0.01 mV and the same SNDR figures to 0.001 dB
+   (`signoff sim signoff/sinpa.toml model --corner tt --samples 0`, both ways). model_gain's settled deck
+   included the sub-ADC's schematic itself, and now takes its extraction from the sign-off.

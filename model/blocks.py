@@ -208,21 +208,29 @@ def level_lines(high):
 
 
 RAMP_DECK = """\
-* Sinpa model comparator thresholds from a slow ramp
+* Sinpa model sub-ADC thresholds from a slow ramp
 
 .include {header}
 .include {netlist}
 
-* supply, sub-ADC reference taps and latch clock
+* supply and references, 10 ohm and 100 pF each
 vdd vdd 0 {{vdd}}
-vtop top_s 0 0.975
-vbottom bottom_s 0 0.825
-rtop top_s top 10
-rbottom bottom_s bottom 10
-ctop top 0 1.5p
-cbottom bottom 0 1.5p
-vlat lat_s 0 pulse(0 {{vdd}} 10n 200p 200p 49.8n 100n)
+vrefp refp_s 0 1.2
+rrefp refp_s refp 10
+crefp refp 0 100p
+vrefn refn_s 0 0.6
+rrefn refn_s refn 10
+crefn refn 0 100p
+
+* latch clock and amplifying phase with the clock generator's shortest lead, and free codes
+vlat lat_s 0 pulse(0 {{vdd}} 10n 200p 200p 51n 100n)
 rlat lat_s lat 50
+vamp amp_s 0 pulse(0 {{vdd}} 11.5n 200p 200p 47n 100n)
+ramp amp_s amp 50
+vfree free_s 0 0
+rforce free_s force 100
+rfp free_s fp 100
+rfm free_s fm 100
 
 * ramp of {rate} mV a cycle through each threshold window, fast between them
 vinp inp_s 0 pwl({ramp_p})
@@ -230,11 +238,18 @@ vinn inn_s 0 pwl({ramp_n})
 rinp inp_s inp 100
 rinn inn_s inn 100
 
-* the four comparators of both sub-ADCs, upper and lower
-xhi1 vdd 0 inp inn top bottom lat hi1 hib1 hi1a hi1b sinpa_comparator
-xlo1 vdd 0 inp inn bottom top lat lo1 lob1 lo1a lo1b sinpa_comparator
-xhi2 vdd 0 inp inn top bottom lat hi2 hib2 hi2a hi2b sinpa_comparator
-xlo2 vdd 0 inp inn bottom top lat lo2 lob2 lo2a lo2b sinpa_comparator
+* both sub-ADCs on the same input, each loaded by its DAC switch gates
+xsub1 vdd 0 inp inn refp refn lat amp force fp fm d1p d1m d1z hi1 lo1 sinpa_subadc
+xsub2 vdd 0 inp inn refp refn lat amp force fp fm d2p d2m d2z hi2 lo2 sinpa_subadc
+xld1p 0 d1p 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xld1m 0 d1m 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xld1z 0 d1z 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xld2p 0 d2p 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xld2m 0 d2m 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+xld2z 0 d2z 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
+
+* Relax reltol to 1e-3, a sixth of the ramp's 6 mV step.
+.option reltol=1e-3
 
 .save v(inp) v(inn) v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
 
@@ -479,7 +494,6 @@ SETTLED_DECK = """\
 
 .include {header}
 .include {netlist}
-.include {root}/ip/sinpa_subadc.spice
 .include {root}/ip/sinpa_routes.spice
 
 * supply and references, 10 ohm and 100 pF each
