@@ -188,6 +188,17 @@ Drawn comparator slower than its schematic
    supplies in the routing channels saved under 1 fF a node. The remaining step needs a denser drawing
    of the latch, with shorter tracks on xa, xb, oa and ob.
 
+Drawn comparator over its 2.5 ns budget at ss_cold
+   The drawn 1 mV decision still took 2.96 ns at ss_cold and 2.57 ns at ss_hot. On the extraction at
+   ss_cold the clock arrived 0.18 ns after lat, but oa and ob fell together to half the supply only
+   1.7 ns after lat, so most of the time went into the common discharge of xa, xb, oa and ob by the
+   standard-threshold pairs. With LVT input and reference pairs (still W 2 um, L 1 um) the falling latch
+   node reaches half the supply 1.05 ns after lat. On the extraction the decision now takes 1.49 ns at
+   tt, 2.16 ns at ss_cold, 1.99 ns at ss_hot, 1.18 ns at ff_cold and 1.29 ns at ff_hot. The schematic
+   comparator reads 1.10 ns at ss_cold (1.13 ns before) with unchanged kickback (12.1 mV). The xa tracks
+   that balance the thresholds were retuned to 12.9 and 4.2 um, which puts both within 0.4 mV of
+   +-150 mV at tt by bisection.
+
 Bisection of the thresholds lost its brackets
    The 1 mV levels came out empty after the first search run, because a vector made with let belongs to
    the plot of its run, and each tran starts a new plot. The brackets and the search levels are kept in

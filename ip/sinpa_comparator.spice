@@ -10,8 +10,9 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7
 * L 1 for matching. At L 0.5 the four devices gave about 6.5 mV of the 10 mV offset sigma in 30 samples.
 * W 4 gave more than 1 mV of kickback offset through a 100 ohm source at ss, -20 C, so W stays 2.
 * The reference pair is crossed (refn beside inp) so that the decision is the sign of (inp - inn) - (refp - refn).
-* LVT devices pass about twice the current of standard ones at ss, -20 C, where the drawn latch nodes
-* carry 15 to 18 fF of wire each. This took the drawn 1 mV decision there from 3.0 to 2.2 ns.
+* LVT, because the drawn xa, xb, oa and ob carry 15 to 18 fF of wire each. At ss, -20 C the falling
+* latch node then reaches half the supply 1.05 ns after lat instead of 1.7 ns, and the drawn 1 mV
+* decision takes 2.2 ns instead of 3.0 ns.
 xin1 xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 xb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref1 xb refp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

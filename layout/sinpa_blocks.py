@@ -175,8 +175,9 @@ CHANNELS = {"sinpa_subadc": latch_channels(("xhi", "xlo"))}
 # The latch keeps some unequal coupling (oa nearer xa), which lowered both thresholds by 6 to 12 mV
 # on the first extraction at tt. Longer xa tracks in the second pair row (about 1.0 fF on xhi_xa,
 # 0.5 fF on xlo_xa) raised them to within 1 mV of the schematic. With the LVT input and reference
-# pairs, 12.9 and 4.2 um put the drawn thresholds at +-150.2 mV at tt. Resize these after any change to
-# the comparator's devices, plan or channels. Each um moved a threshold by about 1.3 to 1.9 mV.
+# pairs, 12.9 and 4.2 um put the drawn thresholds within 0.4 mV of +-150 mV at tt. Resize these
+# after any change to the comparator's devices, plan or channels. Each um moved a threshold by about
+# 1.3 to 1.9 mV.
 LENGTHEN = {"sinpa_subadc": {"xhi_xa": (3, 12.9), "xlo_xa": (3, 4.2)}}
 
 BLOCKS = {
