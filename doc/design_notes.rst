@@ -197,7 +197,10 @@ Drawn comparator over its 2.5 ns budget at ss_cold
    tt, 2.16 ns at ss_cold, 1.99 ns at ss_hot, 1.18 ns at ff_cold and 1.29 ns at ff_hot. The schematic
    comparator reads 1.10 ns at ss_cold (1.13 ns before) with unchanged kickback (12.1 mV). The xa tracks
    that balance the thresholds were retuned to 12.9 and 4.2 um, which puts both within 0.4 mV of
-   +-150 mV at tt by bisection.
+   +-150 mV at tt by bisection. In four mismatch samples at ss_cold the thresholds read 136.5 to
+   160.5 mV and -163.5 to -145.5 mV, against 133.5 to 157.5 mV and -148.5 to -142.5 mV with the
+   standard-threshold pairs in the same samples. The spread of the lower threshold is wider in these
+   four samples, and only the 30 samples of the mismatch rows can tell whether that holds.
 
 Bisection of the thresholds lost its brackets
    The 1 mV levels came out empty after the first search run, because a vector made with let belongs to
