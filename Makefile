@@ -101,7 +101,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passi
 crossings: all
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
-	    for bench in amp_loop memory comparator subadc clkgen bias_startup; do \
+	    for bench in amp_loop memory comparator subadc subadc_timing clkgen bias_startup; do \
 	        $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
 	            $$( [ $$bench = amp_loop ] && echo --schematic ) > build/crossings/$$bench.$$corner.log 2>&1; \
 	        echo "$$bench $$corner: exit $$?"; grep '^row' build/crossings/$$bench.$$corner.log; \

@@ -1,6 +1,7 @@
 * Sinpa clock generator phases under load
 
 .include ../ip/sinpa_comparator.spice
+.include ../ip/sinpa_subadc.spice
 .include ../ip/sinpa_clkgen.spice
 
 * supply, common mode and 10 MHz clock
@@ -27,11 +28,17 @@ xlph2eb cm ph2eb cm vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=
 xlsel1 cm sel1 cm 0 sky130_fd_pr__nfet_01v8 w=58 l=0.15 ad=16.8 as=16.8 pd=116.6 ps=116.6
 xlsel2 cm sel2 cm 0 sky130_fd_pr__nfet_01v8 w=58 l=0.15 ad=16.8 as=16.8 pd=116.6 ps=116.6
 
-* two comparators on each latch clock
-xc1a vdd 0 cm cm cm cm lat1 c1ap c1an c1aa c1ab sinpa_comparator
-xc1b vdd 0 cm cm cm cm lat1 c1bp c1bn c1ba c1bb sinpa_comparator
-xc2a vdd 0 cm cm cm cm lat2 c2ap c2an c2aa c2ab sinpa_comparator
-xc2b vdd 0 cm cm cm cm lat2 c2bp c2bn c2ba c2bb sinpa_comparator
+* each latch clock drives its sub-ADC, whose encoder also takes the amplifying phase
+* The sub-ADCs have their own supply, so the power figure stays the clock generator's.
+vsubs vdds 0 {vdd}
+vrefp refps 0 1.2
+rrefp refps refp 10
+crefp refp 0 100p
+vrefn refns 0 0.6
+rrefn refns refn 10
+crefn refn 0 100p
+xsub1 vdds 0 cm cm refp refn lat1 ph1 0 0 0 d1p d1m d1z hi1 lo1 sinpa_subadc
+xsub2 vdds 0 cm cm refp refn lat2 ph2 0 0 0 d2p d2m d2z hi2 lo2 sinpa_subadc
 
 .save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(sel1) v(sel2) v(lat1) v(lat2) i(vsup) v(vdd)
 

@@ -485,7 +485,8 @@ Back-end switches driven by ideal copies of the phases
 
 Next-stage load stood in by an ideal capacitor
    The next-stage load of amp_loop, noise and the model stood for the stage 2 comparators with an ideal 25
-   fF a side. It now holds one input device of each comparator a side (nfet_01v8, W 2 um, L 1 um), with
+   fF a side. It now holds one input device of each comparator a side (W 2 um, L 1 um, LVT as in the
+   comparator), with
    its drain at the supply and its source at ground as in a deciding comparator, so the load is the real
    gate capacitance, 11.1 fF a device at 0.9 V (14.3 fF once its drain has fallen). The amplifier's phase
    margins at tt moved by under 0.01 degrees.
