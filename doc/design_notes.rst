@@ -218,7 +218,9 @@ Sub-ADC bench too long for its mismatch samples
    decisions moved to their own deck (subadc_timing), which runs at the five corners only and searches each
    threshold over the 60 mV window of the threshold rows in eight halvings. The ramp deck runs at reltol
    1e-3, a third of its 3 mV step, which halved its run at tt (128 to 62 CPU seconds) and left its
-   thresholds, code errors and select errors unchanged at tt, ss_cold and ff_hot.
+   thresholds, code errors and select errors unchanged at tt, ss_cold and ff_hot. A threshold that lies
+   on a ramp step can still read one step apart: with the LVT pairs the upper threshold at tt lies within
+   0.4 mV of 150 mV, and it reads 148.5 mV at reltol 1e-3 against 151.5 mV at 1e-4.
 
 Clock generator
 ---------------
@@ -267,6 +269,13 @@ Early-phase lead under mismatch
    on its schematic spreads by about 36 ps rms at tt. A receiver NMOS of 0.84/1 um cut that to about 27 ps,
    but on the extraction it widened the spread over the crossings to 0.518 to 0.992 ns, so it was not kept.
    This is not mended.
+
+Lead over its window with the sub-ADCs on the phases
+   The clkgen bench loaded each latch clock with two bare comparators and each phase with switch gates
+   alone, while in the front end each latch clock drives its sub-ADC's clock buffer and each amplifying
+   phase also drives that sub-ADC's encoder. With both sub-ADCs' extractions in the bench, the lead rose
+   by about 4% and read 1.013 ns at ss_hot. The late taps are 2.5 fF smaller (sides 8.56 and 8.60 um),
+   which gives leads of 0.535 ns at ff_cold to 0.968 ns at ss_hot.
 
 Amplifier start-up and corners
 ------------------------------

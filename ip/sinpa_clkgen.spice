@@ -69,9 +69,9 @@ xbb mb yb vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
 * The early phase is x and y, so it rises with y and falls with x.
 * Both taps are equal RC stages that differ only in capacitance, so their gate delays cancel in the early-phase lead,
 * which then spreads with RC rather than with the gate delay.
-.subckt sinpa_clkgen_phase start ph phb phe pheb sel vdd vss late=8.63
+.subckt sinpa_clkgen_phase start ph phb phe pheb sel vdd vss late=8.56
 
-* early tap 100 fF, late tap about 155 fF, for a 0.72 ns lead at tt
+* early tap 100 fF, late tap about 152 fF, for a 0.72 ns lead at tt with the sub-ADC on each phase
 * Both are large against the 15 to 19 fF of wiring on their r nodes, and only their difference sets the lead.
 * The lead spreads 1.87 to 1 over the corners and crossings, nearly all of it from R times C (1.82 to 1),
 * so it is centred on the extraction and keeps only about 3% from each end of its window.
@@ -114,7 +114,7 @@ xnor2 clkd ph1 n2 vdd vss sinpa_clkgen_nor wp=1.2
 * The late tap of phase 2 is 1 fF larger, which makes up for the routes' unequal share on the r nodes.
 * Trim it again on the extraction after any change to the plan.
 xphase1 n1 ph1 ph1b ph1e ph1eb sel2 vdd vss sinpa_clkgen_phase
-xphase2 n2 ph2 ph2b ph2e ph2eb sel1 vdd vss sinpa_clkgen_phase late=8.67
+xphase2 n2 ph2 ph2b ph2e ph2eb sel1 vdd vss sinpa_clkgen_phase late=8.60
 
 * comparator clocks, high while the other early phase is low
 * two comparators and a flip-flop clock, about 15 fF
