@@ -169,17 +169,20 @@ and by reruns of the extracted sub-ADC and clock generator in copies, added the 
      - The force inputs are held by latches that are transparent while amp is low. Each select is the AND
        of amp, the decision-valid signal of its two StrongARM stages and the code, and a forced code
        ignores the comparators. The lat buffer is sized for its extracted load.
-     - subadc rows subadc_select_errors (every wrong select and every instant with two selects on while amp
-       is high) and subadc_select_late (amp to valid select at 1 mV of overdrive), at every corner on the
-       extraction. The planted fault subadc_select_without_valid fails subadc_select_errors.
+     - subadc row subadc_select_errors (every wrong select and every instant with two selects on while amp
+       is high, over the ramp and the forced codes) and subadc_timing rows subadc_select_errors_overdrive
+       and subadc_select_late (amp to valid select at 1 mV of overdrive), at every corner on the
+       extraction. The planted fault subadc_minus_without_valid, the minus select without its valid gate,
+       fails subadc_select_errors.
    * - E2
      - The drawn comparator decided in up to 3.64 ns at 3 mV of overdrive or less on the extraction at
        ss_cold, against 1.35 ns on the schematic, because the wiring adds 5 to 9 fF to each latch and tail
        node. Its delay row was judged on the schematic only.
      - high
-     - The lat buffer, latch and tail nodes get the drive and the short wiring that the extraction needs.
-     - subadc row subadc_decision_delay (lat to decision at 1 mV, at most 2.5 ns) on the extraction at
-       every corner. comparator_delay stays on the schematic comparator.
+     - A local lat buffer in the sub-ADC, LVT latch NMOS and then LVT input and reference pairs (still W 2
+       um, L 1 um), which discharge the drawn pair drains and latch nodes sooner.
+     - subadc_timing row subadc_decision_delay (lat to decision at 1 mV, at most 2.5 ns) on the extraction
+       at every corner. comparator_delay stays on the schematic comparator.
    * - E3
      - The clock generator's windows were centred on its schematic. On the extraction the gaps ran from 1.90
        to 4.14 ns and the leads from 0.75 to 1.39 ns, because the routes add 10 to 30 fF to every node
@@ -187,7 +190,7 @@ and by reruns of the extracted sub-ADC and clock generator in copies, added the 
      - high
      - The RC taps are re-centred on the extraction with tap capacitors large against their wiring. The
        lead stays the difference of two matched taps acting on falling edges, and the gates inside the loop
-       are sized for their wiring.
+       are sized for their wiring. The clkgen bench loads the latch clocks and phases with both sub-ADCs.
      - clkgen rows on the extraction at every corner, and make crossings.
    * - E4
      - The route estimates between the blocks held the phases, selects, latch clocks and DAC selects only.
