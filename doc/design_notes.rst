@@ -222,6 +222,14 @@ Sub-ADC bench too long for its mismatch samples
    on a ramp step can still read one step apart: with the LVT pairs the upper threshold at tt lies within
    0.4 mV of 150 mV, and it reads 148.5 mV at reltol 1e-3 against 151.5 mV at 1e-4.
 
+Planted reference fault missed once the sub-ADC was extracted
+   The fault that wires the comparator's reference pair uncrossed patched the comparator's schematic and
+   had no build step. Once every bench simulated the sub-ADC's extraction, the patched schematic never
+   reached a simulation, and the run of .ci/run at commit 8b68279 failed its faults check with thresholds
+   of +148.5 / -148.5 mV under the fault. The sub-ADC is drawn from its netlist, so the fault now redraws
+   the layout (build = "make layout"), and on a patched copy the upper threshold read -145.5 to -148.5 mV
+   at the five corners (`signoff sim signoff/sinpa.toml subadc --corner C --samples 0`).
+
 Clock generator
 ---------------
 
@@ -276,6 +284,13 @@ Lead over its window with the sub-ADCs on the phases
    phase also drives that sub-ADC's encoder. With both sub-ADCs' extractions in the bench, the lead rose
    by about 4% and read 1.013 ns at ss_hot. The late taps are 2.5 fF smaller (sides 8.56 and 8.60 um),
    which gives leads of 0.535 ns at ff_cold to 0.968 ns at ss_hot.
+
+Lead over its window under the core's own load
+   The settle bench, whose phases carry the extracted core, its routes and both sub-ADCs, prints ph1e
+   falling 1.021 ns before ph1 at ss_hot, while the clkgen bench, whose phases carry 150 fF of gate load
+   that estimates the core's switches, gives 0.968 ns there. The core loads ph1 more than ph1e, so the
+   phase's own edge adds to the lead. The clkgen bench should take the core's extracted phase loads and
+   the taps be re-centred on them. Not mended yet, and the pending list holds it.
 
 Amplifier start-up and corners
 ------------------------------

@@ -9,11 +9,11 @@ a correction adder gives a 12-bit word with two fractional bits. The chip's 8-bi
 second residue and is a bench model here.
 
 The circuits are hand-written SPICE on the sky130A PDK, sized from gm/ID tables that `tools/gmid.py` makes
-from the PDK's models. The core (amplifier and both MDACs) is drawn by a gdstk script, and every bench
-simulates its extraction. The bias generator, clock generator and sub-ADC are drawn with the same code, and
-the drawn core's settle row runs on all four extractions. The calibration and correction logic is synthesisable SystemVerilog and runs inside
-ngspice through d_cosim and Icarus Verilog. A behavioural model in Python (model/) takes its parameters from block simulations
-of the extracted core at each corner and mismatch sample, and gives the calibrated SNDR.
+from the PDK's models. The core (amplifier and both MDACs), the bias generator, the clock generator and the
+sub-ADC are drawn by a gdstk script, and every bench simulates their extractions. The calibration and
+correction logic is synthesisable SystemVerilog and runs inside ngspice through d_cosim and Icarus Verilog.
+A behavioural model in Python (model/) takes its parameters from block simulations of the extracted
+blocks at each corner and mismatch sample, and gives the calibrated SNDR.
 
 ## Block diagram
 
@@ -46,46 +46,51 @@ of the extracted core at each corner and mismatch sample, and gives the calibrat
 
 ## Results
 
-Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in a
-run of .ci/run in a fresh clone of commit 21d5e39, except the noise row (release run at commit 581baa4), at the five corners of the sign-off configuration (tt;
-ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and 85 C, low ones). The
-core (amplifier and both MDACs) and the bias generator are simulated from their capacitance-only
-extractions in every bench. The clock generator, sub-ADCs and comparators are schematics with junction
-areas (see Drawn core for their extractions). noise, and the first-stage CM figures and stack margins of
-amp_loop, come from schematic copies of the core inside those decks, because those decks need the core's
-inner devices or a break inside it.
+Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the
+run of .ci/run in a fresh clone of commit 8b68279 with an empty HOME, at the five corners of the sign-off
+configuration (tt; ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and
+85 C, low ones). Every bench simulates the four drawn blocks (core, bias generator, clock generator and
+both sub-ADCs) from their capacitance-only extractions. The comparator row alone is judged on the
+comparator's schematic. noise, and the first-stage CM figures and stack margins of amp_loop, come from
+schematic copies of the core inside those decks, because those decks need the core's inner devices or a
+break inside it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 |
 | differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 |
 | output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 |
-| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0008 | 0.0014 | 0.0001 | 0.0578 |
-| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0021 | 0.0015 | 0.0207 | 0.0062 | 0.0599 |
-| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.138 / 0.026 | 0.394 / 0.022 | 0.431 / 0.013 | 0.137 / 0.029 | 0.174 / 0.028 |
-| output CM in the memory bench (V) | | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 |
-| upper / lower sub-ADC threshold (mV), schematic | within 30 of +-150 | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 |
-| comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.88 / 0 | 1.43 / 0 | 1.17 / 0 | 0.72 / 0 | 0.82 / 0 |
-| non-overlap gaps 12 / 21 (ns), schematic | 1 to 3 | 1.67 / 1.67 | 2.56 / 2.56 | 2.28 / 2.28 | 1.22 / 1.22 | 1.15 / 1.15 |
-| early-phase leads 1 / 2 (ns), schematic | 0.5 to 1 | 0.712 / 0.710 | 0.774 / 0.774 | 0.958 / 0.960 | 0.522 / 0.522 | 0.641 / 0.640 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.5 / 86.6 | 85.0 / 84.8 | 82.0 / 81.5 | 88.0 / 86.8 | 80.9 / 80.1 |
+| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 |
+| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 |
+| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.147 / 0.024 | 0.390 / 0.021 | 0.439 / 0.011 | 0.152 / 0.034 | 0.173 / 0.029 |
+| output CM in the memory bench (V) | | 0.877 | 0.916 | 0.897 | 0.853 | 0.832 |
+| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -151.5 | 148.5 / -148.5 | 148.5 / -151.5 |
+| wrong or double DAC selects, ramp and forced codes / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| lat to decision of the drawn comparator at 1 mV (ns) | at most 2.5 | 1.49 | 2.16 | 1.99 | 1.17 | 1.29 |
+| amp to valid DAC select at 1 mV (ns) | at most 3 | 0.62 | 1.68 | 1.48 | 0.18 | 0.27 |
+| comparator delay at 1 mV (ns) / wrong decisions, schematic | at most 1.5 / 0 | 0.58 / 0 | 1.10 / 0 | 0.81 / 0 | 0.45 / 0 | 0.51 / 0 |
+| non-overlap gaps 12 / 21 (ns) | 1 to 3 | 1.62 / 1.66 | 2.49 / 2.56 | 2.33 / 2.38 | 1.19 / 1.21 | 1.20 / 1.22 |
+| early-phase leads 1 / 2 (ns) | 0.5 to 1 | 0.721 / 0.723 | 0.797 / 0.792 | 0.968 / 0.968 | 0.535 / 0.537 | 0.649 / 0.653 |
 | bias current after power-up (uA) / start time (us) | at least 5 / at most 10 | 20.33 / 0.00 | 15.18 / 0.00 | 19.14 / 0.00 | 22.19 / 0.00 | 30.15 / 0.00 |
 | input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 |
 
-The drawn core config is signoff/sinpa_core.toml, whose settle bench simulates the extracted core, bias
-generator, clock generator and sub-ADCs together.
+The drawn core config is signoff/sinpa_core.toml, whose settle bench is the same deck on the same four
+extractions, so both settling rows read alike. The 1 mV figures come from the subadc_timing bench, which
+finds each comparator's own threshold by bisection and then decides 1 mV beyond it. The thresholds are
+read on a ramp with 3 mV steps, so they read in steps of 3 mV.
 
 The whole converter (adc bench), calibrated from power-up and converting a 16-step ramp, in the same run:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | calibration cycles, logic in d_cosim | at most 64 (tt) | 52 | 52 | 52 | 52 | 52 |
-| ramp error after calibration (LSB) | at most 2 | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 |
-| ramp slope (codes per volt, ideal 3413.3) | within 2% | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 |
+| ramp error after calibration (LSB) | at most 2 | 0.515 | 0.838 | 0.478 | 0.437 | 0.693 |
+| ramp slope (codes per volt, ideal 3413.3) | within 2% | 3402.8 | 3375.5 | 3402.2 | 3378.9 | 3397.7 |
 | W1 / W2 after calibration (back-end LSB) | within 5% of 256 / 128 | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 |
 | largest residue during calibration (V) | | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 |
-| output common mode (V) | | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 |
-| power at 10 MS/s (mW) | at most 6 (tt) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 |
+| output common mode (V) | | 0.894 | 0.923 | 0.902 | 0.880 | 0.863 |
+| power at 10 MS/s (mW) | at most 6 (tt) | 2.20 | 1.65 | 1.86 | 2.59 | 3.28 |
 
 On the extracted core both weights are 0.4% to 1.6% below nominal, from the summing nodes' wiring, and
 calibration takes that out of the ramp.
@@ -121,8 +126,8 @@ rows hold with it.
 
 The settle row of signoff/sinpa_core.toml (core_stage1_settling) takes the bias, the phases and the DAC
 selects from sinpa_bias, sinpa_clkgen and sinpa_subadc, which are drawn as the next section describes, and
-simulates all four extractions. In the run that the Results name it gave 0.0015 to 0.0599 mV over the
-corners (at most 1 mV).
+simulates all four extractions. In the run that the Results name it gave 0 to 0.0585 mV over the corners
+(at most 1 mV).
 
 ### Bias, clock generator and sub-ADC
 
@@ -134,57 +139,87 @@ are set so that Magic reads the schematic's length.
 
 In the bias generator xmn1 sits between the four xmn2 units on one centre, and xmp1 and xmp2 sit between
 the two units of the output mirror. Each comparator splits its input and reference devices into halves on
-a 2 x 4 common-centroid grid, with the latch mirrored about the tail. The clock generator sets its two
-phases side by side, with the input buffers and the comparator clocks between them, and keeps each
-phase's delay resistors and capacitors in one row.
+a 2 x 4 common-centroid grid, with the latch mirrored about the tail, and a short extra length on one
+latch node balances the coupling that the tracks leave. The clock generator draws each phase as two equal
+halves, the early tap on one side and the late tap on the other, in signal order from the delay passives
+up to the phase drivers, so that both taps and both phases carry the same wiring.
 
 | block | size | DRC, KLayout's PDK deck and Magic | LVS in netgen |
 |---|---|---|---|
-| sinpa_bias | 45.9 x 47.4 um (2,178 um2) | 0 errors | match, 24 devices and 3 ports |
-| sinpa_clkgen | 105.9 x 82.7 um (8,757 um2) | 0 errors | match, 156 devices and 15 ports |
-| sinpa_subadc | 62.6 x 171.7 um (10,757 um2) | 0 errors | match, 162 devices and 16 ports |
+| sinpa_bias | 45.9 x 47.4 um (2,177 um2) | 0 errors | match, 24 devices and 3 ports |
+| sinpa_clkgen | 132.6 x 77.9 um (10,330 um2) | 0 errors | match, 156 devices and 15 ports |
+| sinpa_subadc | 114.2 x 211.6 um (24,180 um2) | 0 errors | match, 184 devices and 16 ports |
 
-The figures come from `signoff run signoff/sinpa_core.toml --only drawn,lock`. The blocks' schematics hold
-no wire estimates, and the routes between the blocks are estimated in sinpa_frontend. The clock
-generator's delay resistor is res_high_po_0p69 in the schematic, the device that Magic extracts.
+The figures come from the run of .ci/run that the Results name. The blocks' schematics hold no wire
+estimates, and the routes between the blocks are estimated in sinpa_routes (see Top-level routes).
 
-signoff/sinpa.toml simulates the bias generator from its extraction in every bench (bias_startup gives
-20.33, 15.18 and 30.15 uA at tt, ss_cold and ff_hot). On their extractions the other two blocks miss their
-own rows, so signoff/sinpa.toml still simulates the clock generator and sub-ADC from their schematics, and
-signoff/pending lists them. Their figures come from `signoff sim` runs of the clkgen and subadc benches
-with the three blocks extracted:
+The clock generator's taps delay the falling edges only. Each tap's driver charges its node through a
+10 kohm res_high_po_0p69 and discharges it directly, so the early phase's lead is the RC difference of two
+matched taps (about 100 and 152 fF of cap_mim_m3_1, large against the 15 to 19 fF of wiring on each tap
+node), while the gap is made of gate delays and the loaded phase lines. The lead spreads about 1.8 to 1
+over the corners and 1.9 to 1 with the crossings, against a window of 2 to 1, so it keeps only 3% to 7% from
+each end of its window. Four mismatch samples at each of the two passive crossings, run in plain ngspice
+on copies of the bench decks before the last re-centring (late taps 2.5 fF larger, comparators instead of
+sub-ADCs as load), gave leads of 0.483 to 0.585 ns at ss_low_passives and 0.913 to 1.070 ns at
+ff_high_passives, so mismatch can take the lead out of its window there. The clock rows have no mismatch
+samples, so the sign-off does not judge this, and doc/design_notes.rst (section Clock generator) records
+it.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| non-overlap gaps 12 / 21 (ns) | 1 to 3 | 2.72 / 2.68 | 4.14 / 4.08 | 3.77 / 3.72 | 1.99 / 1.96 | 1.93 / 1.90 |
-| early-phase leads 1 / 2 (ns) | 0.5 to 1 | 0.972 / 1.059 | 1.043 / 1.141 | 1.264 / 1.385 | 0.749 / 0.813 | 0.906 / 0.986 |
-| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -148.5 | 148.5 / -145.5 | 151.5 / -148.5 |
-| sub-ADC code errors in its bench | | 0 | 11 | 8 | not read | not read |
+The sub-ADC's encoder gates each DAC select by amp, the decision-valid signal of both comparators and the
+code. The code and the valid both come from each comparator's precharged rails (above and below), which
+stay low until this cycle's decision, and a forced code ignores the comparators. The force inputs are held
+by latches that close as amp rises, and a local buffer drives both comparator clocks. The comparator's
+input and reference pairs are LVT devices (W 2 um, L 1 um), which discharge the drawn pair drains and latch
+nodes fast enough for the 2.5 ns decision budget at ss_cold.
 
-The clock generator's routes put 10 to 30 fF on every internal node, and the spread of its lead over the
-corners is wider than its window. Each comparator is drawn with its two sides' tracks matched, and a short
-extra length on one latch node balances the coupling that remains, which brought the extracted thresholds
-from 139.5 / -133.5 mV at tt to within 3 mV of the schematic. Ten mismatch samples at ss_cold on the
-extraction gave 133.5 to 166.5 mV and -157.5 to -130.5 mV. The sub-ADC's bench still counts code errors
-at ss on the extraction, with the code arriving about 0.9 ns after the latch clock instead of 0.21 ns.
+### Top-level routes and merged extractions
+
+Until the top level is drawn, sinpa_routes holds the wiring between the blocks as capacitors, on a top plan
+that sets sub-ADC 1 left of the core, sub-ADC 2 and the back end right of it, and the clock and bias
+generators below it. Besides the phases, selects, latch clocks and DAC selects, it carries the input to
+sub-ADC 1, the residue to sub-ADC 2 and to the back end, the references, vcm and the ibias line, each
+with its coupling to the clock line beside it (for example 40 um of vinp and vinn beside lat1, 100 um of
+the residue beside ph2). Each differential pair swaps tracks halfway along its clock, so both sides take
+the same coupling. The plan and every value are in ip/sinpa_routes.spice. The converter bench drives the
+back end's switches from the front end's own ph2, ph2b, ph2e and ph2eb nets, and the next-stage load of
+amp_loop, noise and the model holds the stage 2 comparators' LVT input devices.
+
+Magic extracts every finger as its own transistor. `make layout` therefore extracts the four drawn blocks
+and tools/reduce_extraction.py merges parallel fingers (same model, nets, W and L) back into one device with
+m and mult, keeping every capacitor, resistor and net. The merged netlists in build/reduced serve as the
+extractions of the core (414 transistors merged into 128) and the bias generator (51 into 18) in both
+configurations, and the sign-off checks that each matches the schematic and holds Magic's capacitance. The
+clock generator and sub-ADC are simulated from Magic's extraction as it is. With only the merge changed,
+runs at tt gave the same amp_loop figures to six digits, the same adc cycles, weights, slope and ramp error,
+settle within 1.4 uV and memory within 0.31 uV, and the adc bench took 1342 CPU seconds instead of 2555.
 
 ## Mismatch
 
-Mismatch is simulated with fixed seeds. The sub-ADC threshold rows run 30 samples at tt and ss_cold in
-every sign-off run. `make mismatch` prints the spread of the blocks that the behavioural model takes from its own runs, at tt with 30
-samples:
+Mismatch is simulated with fixed seeds. The sub-ADC threshold rows run 30 samples at tt and ss_cold on the
+extracted sub-ADC in every sign-off run. In the run of .ci/run that the Results name they gave:
+
+| figure | 30 samples at tt | 30 samples at ss_cold | limit |
+|---|---|---|---|
+| upper threshold (mV) | 133.5 to 169.5 (mean 151.1, sigma 9.8) | 136.5 to 169.5 (mean 152.5, sigma 9.2) | 120 to 180 |
+| lower threshold (mV) | -172.5 to -133.5 (mean -152.4, sigma 8.9) | -172.5 to -133.5 (mean -150.9, sigma 9.1) | -180 to -120 |
+
+The LVT input and reference pairs, which the drawn comparator needs for its decision time, widened the
+threshold spread from a sigma of about 6.6 mV (standard-threshold pairs, schematic, in an earlier `make
+mismatch` run) to about 9.5 mV, so the worst samples keep 7.5 mV of the 30 mV window.
+
+`make mismatch` prints the spread of the blocks that the behavioural model takes from its own runs, at tt
+with 30 samples. These figures are from an earlier run, before the comparator's pairs became LVT and
+before the sub-ADC was simulated from its extraction:
 
 | figure | 30 samples at tt | run |
 |---|---|---|
-| upper / lower sub-ADC threshold | 130.5 to 160.5 mV (sigma 6.8 mV) / -160.5 to -133.5 mV (sigma 6.4 mV) | make mismatch |
-| comparator offset, from the thresholds' spread | sigma about 6.6 mV | make mismatch |
+| upper / lower sub-ADC threshold, schematic | 130.5 to 160.5 mV (sigma 6.8 mV) / -160.5 to -133.5 mV (sigma 6.4 mV) | make mismatch |
 | MDAC1 gain, 1 + Cs/Cf | 1.9990 to 2.0011 (sigma 0.044%) | make mismatch |
 | MDAC2 gain, 1 + Cs/Cf | 1.9980 to 2.0012 (sigma 0.069%) | make mismatch |
 | input pair 1 / pair 2 offset, 14 of the 30 samples | sigma 1.8 mV / 3.3 mV, from -3.0 to 2.9 mV / -5.9 to 5.3 mV | make mismatch, stopped after 14 samples |
 
-At ss_cold the 30 samples give upper thresholds from 130.5 to 163.5 mV and lower ones from -157.5 to
--130.5 mV. Input pairs, loads, mirror units, comparator pairs and capacitor units are separate instances or
-single multi-finger devices, never copies made with m, which would share one draw.
+Input pairs, loads, mirror units, comparator pairs and capacitor units are separate instances or single
+multi-finger devices, never copies made with m, which would share one draw.
 
 ## Crossings
 
@@ -193,9 +228,11 @@ with tests/cases/crossings.toml, which adds four corners to the sign-off configu
 1.98 V (ss_cold_high_supply), ff at 85 C and 1.62 V (ff_hot_low_supply), ss at 27 C and 1.8 V with low
 resistors and capacitors (ss_low_passives), and ff at 27 C and 1.8 V with high ones (ff_high_passives).
 Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.50 dB in
-stage 1 and 59.44 dB in stage 2, which stands in signoff/pending. The amp_loop rows of the table come from
-`signoff sim tests/cases/crossings.toml amp_loop --corner C --samples 0 --schematic` at commit 0580c3b's
-circuits, the other rows from the runs that the Drawn core section names.
+stage 1 and 59.44 dB in stage 2, which stands in signoff/pending. Each row comes from `signoff sim
+tests/cases/crossings.toml BENCH --corner C --samples 0`, the command that `make crossings` runs: amp_loop
+(on the schematic, as the Makefile runs it) at commit b0e27d1, whose amplifier is the one of the Results;
+memory, comparator and subadc at commit 74a5740, and subadc_timing, clkgen and bias_startup with the
+clock generator of commit 8b68279 (the re-centred lead, which memory did not see yet).
 
 | bench, figure | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives | limit |
 |---|---|---|---|---|---|
@@ -203,15 +240,19 @@ circuits, the other rows from the runs that the Drawn core section names.
 | amp_loop, phase margin stage 1 / stage 2 (deg), schematic | 81.1 / 83.5 | 77.4 / 80.7 | 76.9 / 80.5 | 80.4 / 82.8 | at least 55 |
 | amp_loop, CM phase margin stage 1 / stage 2 (deg), schematic | 106.7 / 107.0 | 105.0 / 105.4 | 102.0 / 102.3 | 105.2 / 105.7 | at least 45 |
 | amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic | 91.1 / 90.0 | 84.0 / 83.4 | 78.5 / 78.2 | 90.4 / 89.3 | at least 45 |
-| memory, stage 1 / stage 2 (mV), extracted core | 0.134 / 0.026 | 0.237 / 0.016 | 0.164 / 0.025 | 0.120 / 0.021 | at most 0.5 |
-| comparator, 1 mV decision delay (ns), wrong decisions | 1.02, 0 | 0.85, 0 | 1.10, 0 | 0.78, 0 | at most 1.5, 0 |
-| subadc, upper / lower threshold (mV) | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 | within 30 mV of +-150 |
-| clkgen, gaps 12 / 21 (ns) | 1.79 / 1.79 | 1.53 / 1.53 | 1.59 / 1.59 | 1.79 / 1.79 | 1 to 3 |
-| clkgen, leads 1 / 2 (ns) | 0.609 / 0.609 | 0.872 / 0.871 | 0.506 / 0.504 | 0.965 / 0.965 | 0.5 to 1 |
-| bias_startup, current (uA), start (us) | 17.9, 0 | 22.6, 0 | 25.8, 0 | 16.3, 0 | at least 5, at most 10 |
+| memory, stage 1 / stage 2 (mV) | 0.132 / 0.027 | 0.257 / 0.013 | 0.158 / 0.013 | 0.125 / 0.021 | at most 0.5 |
+| comparator, 1 mV decision delay (ns), wrong decisions, schematic | 0.60, 0 | 0.59, 0 | 0.69, 0 | 0.51, 0 | at most 1.5, 0 |
+| subadc, upper / lower threshold (mV) | 145.5 / -148.5 | 148.5 / -154.5 | 148.5 / -148.5 | 148.5 / -151.5 | within 30 mV of +-150 |
+| subadc, wrong or double selects, ramp / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| subadc_timing, decision delay / select delay at 1 mV (ns) | 1.66 / 0.78 | 1.38 / 0.53 | 1.81 / 1.08 | 1.26 / 0.29 | at most 2.5 / 3 |
+| clkgen, gaps 12 / 21 (ns) | 1.60 / 1.64 | 1.64 / 1.68 | 1.88 / 1.92 | 1.42 / 1.45 | 1 to 3 |
+| clkgen, leads 1 / 2 (ns) | 0.620 / 0.619 | 0.875 / 0.879 | 0.533 / 0.528 | 0.952 / 0.958 | 0.5 to 1 |
+| bias_startup, current (uA), start (us) | 18.4, 0 | 23.3, 0 | 26.4, 0 | 16.6, 0 | at least 5, at most 10 |
 
-The early-phase lead at ss_low_passives, 0.504 ns, is the closest to its window (0.5 to 1 ns). Each early
-phase comes from an RC difference, which low capacitors with slow switches shorten.
+The rows other than amp_loop's and the comparator's run on the four extractions. The early-phase leads at
+ss_low_passives (0.528 ns) and ff_high_passives (0.958 ns) are the closest to their window, because each
+early phase comes from an RC difference, which low capacitors with slow switches shorten and high ones
+with fast switches lengthen.
 
 ## Calibration against a known capacitor error
 
@@ -252,7 +293,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core and the bias generator are the
 | A(v) and the summing-node offset of each stage | DC sweep of the held phase, output held at -0.6 to +0.6 V in 0.3 V steps by a servo on the summing nodes, with the next stage's load |
 | Cs, Cf and Cp of each stage, per side | AC at 1 MHz in the same run: Cs from the references and Cf from the output into the held summing nodes, Cp the rest of the summing node's capacitance |
 | output noise of each held phase | .noise in the same run, 10 kHz to 10 GHz, the servo open |
-| sub-ADC thresholds, both stages | a ramp of 6 mV a cycle through both threshold windows into the four comparators, latched at 10 MHz |
+| sub-ADC thresholds, both stages | a ramp of 6 mV a cycle through both threshold windows into two extracted sub-ADCs, one a stage, latched at 10 MHz |
 
 The output common mode is held by a servo on the current-source gates in these runs, because the
 switched-capacitor CMFB has no DC path in a held phase. The model has no element that depends on the
@@ -271,16 +312,17 @@ gain of one half are caught, and missing, garbled, unfinished or failing block r
 
 | figure | result | run |
 |---|---|---|
-| calibrated SNDR, 40 samples at ss_cold / ss_hot | 57.92 to 58.76 dB / 57.15 to 57.96 dB, all 80 at least 56 dB | make model-histogram at 80e3126 |
-| uncalibrated SNDR, 40 samples at ss_cold / ss_hot | 56.32 to 58.63 dB / 56.70 to 57.85 dB | make model-histogram at 80e3126 |
-| calibrated / uncalibrated SNDR, nominal sample at tt | 57.11 / 57.73 dB, weights 257.25 / 128.5 back-end LSB | make model-sweep at 80e3126 |
-| calibrated SNDR from 0.1 to 4.9 MHz, nominal sample at tt | 56.85 to 57.11 dB (doc/model_sweep.csv) | make model-sweep at 80e3126 |
-| model stage 1 gain against the extracted transistors (at most 0.3%), tt / ss_cold / ss_hot / ff_cold / ff_hot | 0.048 / 0.092 / 0.048 / 0.063 / 0.077 % (tt: 1.9990 against 1.9980) | `signoff sim signoff/sinpa.toml model_gain --corner C` at 80e3126 |
-| CPU time of one model sample | 26.3 s on average (2105 s of user and system time for 80 samples with signoff's own work); the longest sample took 33 s of wall time with three runs sharing the machine | make model-histogram at 80e3126 |
-| CPU time of model_gain | about 105 s a corner | signoff sim ... model_gain --corner tt |
+| calibrated SNDR, 40 samples at ss_cold / ss_hot | 57.89 to 58.79 dB / 57.08 to 57.96 dB, all 80 at least 56 dB | run of .ci/run at 8b68279 |
+| uncalibrated SNDR, 40 samples at ss_cold / ss_hot | 57.12 to 58.65 dB / 56.96 to 57.77 dB | run of .ci/run at 8b68279 |
+| calibrated / uncalibrated SNDR, nominal sample at tt | 57.11 / 57.74 dB, weights 257.25 / 128.5 back-end LSB | run of .ci/run at 8b68279 |
+| calibrated SNDR from 0.1 to 4.9 MHz, nominal sample at tt | 56.85 to 57.11 dB (doc/model_sweep.csv), with the thresholds of the bare schematic comparators | make model-sweep at 80e3126 |
+| model stage 1 gain against the extracted transistors (at most 0.3%), tt / ss_cold / ss_hot / ff_cold / ff_hot | 0.048 / 0.088 / 0.048 / 0.062 / 0.077 % (tt: 1.9990 against 1.9980) | run of .ci/run at 8b68279 |
+| CPU time of one model sample | 93 s at tt, nominal sample, with four other simulations on the machine | `signoff sim signoff/sinpa.toml model --corner tt --samples 0` at 69f0529 |
+| CPU time of model_gain | 168 s at tt, with four other simulations on the machine | `signoff sim signoff/sinpa.toml model_gain --corner tt` at 69f0529 |
 
 `make model-histogram` runs the model bench on 40 samples at ss_cold and ss_hot (the locked rows'
-samples) and draws doc/model_histogram.png and doc/model_histogram.csv; `make model-sweep` runs the nominal
+samples) and draws doc/model_histogram.png and doc/model_histogram.csv (the committed ones were drawn by
+`python3 -m model.results histogram` from the model runs of the run of .ci/run at 8b68279); `make model-sweep` runs the nominal
 sample at CORNER (tt) and writes doc/model_sweep.csv and the calibrated spectrum doc/model_spectrum.png.
 The sweep is flat within 0.3 dB because the model holds nothing that depends on frequency. On the nominal
 samples at tt and ss_cold calibration loses 0.6 to 1 dB against the nominal weights: the start-up sequence averages four

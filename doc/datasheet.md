@@ -11,8 +11,9 @@ Every figure here was simulated in ngspice with the PDK's models at the five cor
 configuration. The section Runs lists the runs by name, with their commands and commits, and every table
 names its run and the netlists that it simulated:
 
-- extracted: the core (amplifier and both MDACs) and the bias generator from their capacitance-only
-  extractions, with the clock generator, sub-ADCs and comparators as schematics with junction areas.
+- extracted: the core (amplifier and both MDACs), the bias generator, the clock generator and both
+  sub-ADCs from their capacitance-only extractions, the core and the bias generator with parallel fingers
+  merged into one device each.
 - schematic: the schematic of the block alone.
 - schematic copy: a schematic copy of the core inside a deck that needs the core's inner devices or a
   break inside it.
@@ -100,9 +101,9 @@ CI, schematic). The delays are taken from the 50% point of the clock source to t
 | slowest 10-90% phase edge (ns) | 0.180 | 0.247 | 0.226 | 0.159 | 0.171 | |
 | clock generator power (uW) | 89.8 | 67.1 | 72.9 | 112.1 | 139.1 | |
 
-The clock generator is drawn, but every run here simulates its schematic. On its own extraction its gaps
-and leads leave their windows at the slow corners (the project README, section Drawn core), and that stays
-open.
+The lead is the RC difference of two matched taps and spreads about 1.8 to 1 over the corners, so it
+keeps only 3% to 7% from each end of its window. Mismatch can take it out of the window at the passive
+crossings (see the project README, section Drawn core).
 
 ## Power-up and reset
 
@@ -306,7 +307,7 @@ front end.
 
 The behavioural model (model/) describes each stage by its capacitor ratio, the amplifier's gain against
 output swing, its offset and its noise, and each sub-ADC by its two thresholds, all from block simulations
-of the extracted core, the bias generator and the comparators at the run's corner and mismatch sample. It
+of the extracted core, bias generator and sub-ADCs at the run's corner and mismatch sample. It
 runs the logic's calibration and correction bit for bit with an ideal 8-bit back end, and takes the SNDR
 from a coherent record of 4096 conversions at 0.9985 MHz and -0.5 dBFS. Its stage 1 gain is compared at
 every corner with the slope of the settled stage 1 residue of the extracted core. The model holds nothing
