@@ -290,7 +290,9 @@ Lead over its window under the core's own load
    falling 1.021 ns before ph1 at ss_hot, while the clkgen bench, whose phases carry 150 fF of gate load
    that estimates the core's switches, gives 0.968 ns there. The core loads ph1 more than ph1e, so the
    phase's own edge adds to the lead. The clkgen bench should take the core's extracted phase loads and
-   the taps be re-centred on them. Not mended yet, and the pending list holds it.
+   the taps be re-centred on them. With both sub-ADCs on its lines, the clkgen bench's slowest phase edge
+   also reads 0.335 ns at ss_cold against the 0.3 ns that its error count allows, so the last driver
+   stages need sizing for the same loads. Not mended yet, and the pending list holds both.
 
 Amplifier start-up and corners
 ------------------------------

@@ -481,47 +481,49 @@ The planted faults each turn a passing row into a failing one:
 | fault | patch | row it fails |
 |---|---|---|
 | compensation capacitors taken to the other side's cascode node, core redrawn | tests/faults/amp_compensation_crossed.patch | amp_pm_stage1 (-79.9 to -91.9 degrees) |
-| comparator reference pair wired uncrossed | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV) |
-| outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.50 to 5.57 mV) |
+| comparator reference pair wired uncrossed, sub-ADC redrawn | tests/faults/comparator_reference_uncrossed.patch | subadc_threshold_high (-145.5 to -148.5 mV on a patched copy, see below) |
+| minus select of the sub-ADC left without its decision-valid gate, sub-ADC redrawn | tests/faults/subadc_minus_without_valid.patch | subadc_select_errors (14 at ss_cold and 21 at ss_hot, 0 at the other corners, where the comparators decide before amp rises) |
+| outn trunk run beside the sum1n trunk in the layout | tests/faults/layout_out_over_sum1.patch | memory_stage1 (4.51 to 5.57 mV) |
 | W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt) |
-| one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.09 dB against at least 50) |
+| one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.20 dB against at least 50) |
 
 The figures in brackets are the ranges over the five corners, or the one corner of the row, in the
-faults check of the run that the Results name.
+faults check of the run of .ci/run that the Results name. In that run the uncrossed-reference fault was
+not caught: it patched the comparator's schematic without redrawing the sub-ADC, whose extraction every
+bench now simulates, so the thresholds read +148.5 / -148.5 mV and `signoff run signoff/sinpa.toml` ended
+SIGNOFF FAIL on its faults check, the only item that failed. The fault now redraws the layout. On a
+patched and redrawn copy, `signoff sim signoff/sinpa.toml subadc --corner C --samples 0` read -145.5 to
+-148.5 mV at the five corners, and `signoff run signoff/sinpa.toml --only faults` on a fresh clone of
+commit e189c3b gave @@FAULTS@@.
 
-These are benchmarks, not timed tests. User CPU time of one run at tt on one thread, measured while the
-machine carried four to eight other simulations, which lengthens a run by up to about twice:
+These are benchmarks, not timed tests. User CPU time of one run on one thread, measured while the machine
+carried four to eight other simulations, which lengthens a run by up to about twice:
 
-| bench | CPU time | budget |
-|---|---|---|
-| amp_loop, extracted core | 167 s (at ff_hot) | 1 min, missed |
-| settle, extracted core, bias, clock generator and sub-ADC (signoff/sinpa_core.toml) | 380 s | 3 min, missed |
-| memory, extracted core | 193 s | |
-| noise (schematic copies) | about 42 s | |
-| subadc, one sample, schematic / extracted | about 45 s / 115 s | |
-| clkgen, extracted | 76 s | |
-| bias_startup | about 3 s | |
-| adc, extracted core | 2229 s (37 min) | 10 min, missed |
+| bench | CPU time | budget | run |
+|---|---|---|---|
+| amp_loop | 66 s | 1 min, missed | tt, at 74a5740 |
+| settle, four extractions (signoff/sinpa_core.toml) | 315 s | 3 min, missed | tt, at cbacf7a |
+| memory, four extractions | 215 s | | tt, at abc7d21 |
+| noise (schematic copies) | 38 s | | tt, at cbacf7a |
+| subadc, one sample | 62 s | | tt, at 74a5740 |
+| subadc_timing | 66 s | | tt, at 74a5740 |
+| clkgen, with both sub-ADCs as load | 190 s | | tt, at 74a5740 |
+| model, one sample | 93 s | | tt, at 69f0529 |
+| model_gain | 168 s | | tt, at 69f0529 |
+| adc, four extractions | 1975 s of analysis time | 10 min, missed | tt, in the run of .ci/run at 8b68279 (1756 to 2054 s over the corners) |
 
-The adc figure is from the run with the resized CMFB reference in the Results, with the bench's second
-hold and before xtrtol=2. The second hold lets the back-end code change once a period and cut a 2 us run
-on the schematic from 337 to 280 CPU seconds. With the code frozen so, xtrtol=2 left the calibration
-cycles, weights, slope and ramp error of a whole run at tt unchanged to six digits (2396419's extracted
-core: 0.638235 LSB both times) and moved the power from 2.07647 to 2.07703 mW, and it cut the run's
-analysis time from 2259 to 1926 s, so the bench now uses it. KLU made the extracted adc deck slower
-(a 2 us run went from 555 to over 830 CPU seconds). The extracted core has 482 devices, against 160 in the
-schematic, because Magic extracts every finger as its own device.
+The adc bench runs at reltol 1e-3 with xtrtol=2, and prints ngspice's own statistics. With the code
+frozen once a period, xtrtol=2 left the calibration cycles, weights, slope and ramp error of a whole run at
+tt unchanged to six digits and cut its analysis time by 15%. KLU made the extracted adc deck slower. The
+merged extraction (see Drawn core) took a run at tt from 2555 to 1342 CPU seconds with the clock
+generator and sub-ADCs still schematics, and in the run of .ci/run, with their extractions and the new
+encoders, the same run took 1975 s. Both machines were loaded, so the two figures compare only roughly.
 
-The run of .ci/run in a fresh clone of commit 21d5e39 that the Results name passed in 3081 s of wall time
-on 8 cores, with an empty HOME: `signoff run signoff/sinpa.toml` took 2986 s (2292 s of spec rows, then
-693 s of planted faults) and ended SIGNOFF PASS, and `signoff run signoff/sinpa_core.toml` took 738 s and
-ended SIGNOFF PASS. For its first 13 minutes the machine also carried `signoff run --release` of
-signoff/sinpa_core.toml in another clone (load average about 18). That is above the limit of 45 minutes and
-the aim of 30, and stands in signoff/pending. The adc bench's five corners on the extracted core dominate
-it, followed by the model's 80 samples, the 60 mismatch samples of the sub-ADC, the logic's flow and the
-planted faults, which rerun amp_loop, memory and the model once the other checks have ended. The runs
-before took 4349 s (commit 7431ea9, without the model and the flow) and 5973 s (before the drawn blocks).
-
-In that run the noise bench's stretch row went unmeasured, because its list of contributors still named
-the bias generator's schematic devices (see doc/design_notes.rst); commit 581baa4 mends the bench, and the
-release run below measured the row at every corner.
+The run of .ci/run in a fresh clone of commit 8b68279 that the Results name took 4364 s of wall time on
+8 cores with an empty HOME. `signoff run signoff/sinpa.toml` took 4244 s (3530 s of spec rows, 39 of 39
+passed, then 712 s of planted faults), and `signoff run signoff/sinpa_core.toml` took 623 s and ended
+SIGNOFF PASS. That is above the limit of 45 minutes and the aim of 30, and stands in signoff/pending. The
+adc bench's five runs (about 33 minutes each with the machine loaded), the model's 81 samples (about 90 s
+each, now with two extracted sub-ADCs in their threshold ramp) and the 65 runs of the sub-ADC's ramp set
+the length. The faults phase took 712 s, most of it the layout fault's memory runs. The
+run at commit 21d5e39 took 3081 s, before the clock generator and sub-ADCs were extracted in every bench.
