@@ -62,7 +62,7 @@ layout-picture: layout
 	python3 layout/picture.py
 
 # datasheet plots at one corner: loop gains, stage 1 settling, calibration, ramp and the drawn core
-# The adc run takes about 35 CPU minutes on the extracted core, so `make -j3 plots` runs the benches at once.
+# The adc run takes about 33 CPU minutes on the four extractions, so `make -j3 plots` runs the benches at once.
 PLOT_BENCHES := amp_loop settle adc
 plots: $(addprefix plots-,$(PLOT_BENCHES))
 	python3 tools/plots.py --amp-loop build/plots/amp_loop --settle build/plots/settle --adc build/plots/adc \

@@ -436,7 +436,10 @@ the drawn blocks built by `make all`:
 Both verdicts cover only what the sign-off judges, and the sign-off prints the project's own rows in
 signoff/pending without judging them. At commit 581baa4 those rows were the extracted clock generator's and
 sub-ADC's timing (drawn_blocks_timing), the gain at the ff, 85 C, 1.62 V crossing, the time of continuous
-integration and three benches' CPU budgets.
+integration and three benches' CPU budgets. Today signoff/pending holds the clock generator's lead under
+the extracted core's own phase loads (1.021 ns at ss_hot in the settle bench, against at most 1 ns), the
+crossing gain, the time of continuous integration, the benches' CPU budgets, and the parts not built yet
+(the Nyquist-mode sampler and the memory rows at full residue).
 
 ## Using the front end
 

@@ -85,25 +85,28 @@ its falling edge in the middle of ph2, away from every edge of the clock generat
 change while their sub-ADC's encoder is idle. The back-end code is latched as ph1 rises, about 20 ns
 before the clkq edge that reads it.
 
-The clock generator's timing, from the clkgen bench with about 150 fF of switch gates on each phase (run
-CI, schematic). The delays are taken from the 50% point of the clock source to the 50% point of the phase.
+The clock generator's timing, from the clkgen bench with about 150 fF of switch gates on each phase and
+both sub-ADCs on the latch clocks and the amplifying phases (run CI, extracted). The delays are taken from the 50% point of the clock source to the 50% point of the phase.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| ph1 rising after clk rises (ns) | 5.49 | 6.95 | 7.50 | 4.05 | 4.54 | |
-| ph2 rising after clk falls (ns) | 5.46 | 6.92 | 7.46 | 4.04 | 4.51 | |
-| ph2e falling after clk rises, end of stage 1 sampling (ns) | 3.11 | 3.61 | 4.26 | 2.31 | 2.75 | |
-| ph1 / ph2 high time (ns) | 48.31 / 48.35 | 47.42 / 47.47 | 47.68 / 47.76 | 48.77 / 48.79 | 48.83 / 48.87 | |
-| non-overlap gaps 12 / 21 (ns) | 1.67 / 1.67 | 2.56 / 2.56 | 2.28 / 2.28 | 1.22 / 1.22 | 1.15 / 1.15 | 1 to 3 |
-| early-phase leads 1 / 2 (ns) | 0.712 / 0.710 | 0.774 / 0.774 | 0.958 / 0.960 | 0.522 / 0.522 | 0.641 / 0.640 | 0.5 to 1 |
-| tail-select overlap 12 / 21 (ns) | 1.68 / 1.68 | 2.49 / 2.48 | 2.29 / 2.29 | 1.24 / 1.24 | 1.19 / 1.19 | |
-| latch clocks after their early phase falls, stage 1 / stage 2 (ns) | 0.157 / 0.157 | 0.239 / 0.239 | 0.227 / 0.227 | 0.118 / 0.118 | 0.119 / 0.119 | |
-| slowest 10-90% phase edge (ns) | 0.180 | 0.247 | 0.226 | 0.159 | 0.171 | |
-| clock generator power (uW) | 89.8 | 67.1 | 72.9 | 112.1 | 139.1 | |
+| ph1 rising after clk rises (ns) | 5.52 | 7.34 | 7.72 | 4.08 | 4.57 | |
+| ph2 rising after clk falls (ns) | 5.44 | 7.22 | 7.59 | 4.02 | 4.51 | |
+| ph2e falling after clk rises, end of stage 1 sampling (ns) | 3.15 | 3.99 | 4.37 | 2.33 | 2.70 | |
+| ph1 / ph2 high time (ns) | 48.29 / 48.43 | 47.39 / 47.56 | 47.53 / 47.75 | 48.75 / 48.84 | 48.73 / 48.84 | |
+| non-overlap gaps 12 / 21 (ns) | 1.62 / 1.66 | 2.49 / 2.56 | 2.33 / 2.38 | 1.19 / 1.21 | 1.20 / 1.22 | 1 to 3 |
+| early-phase leads 1 / 2 (ns) | 0.721 / 0.723 | 0.797 / 0.792 | 0.968 / 0.968 | 0.535 / 0.537 | 0.649 / 0.653 | 0.5 to 1 |
+| tail-select overlap 12 / 21 (ns) | 1.62 / 1.66 | 2.34 / 2.40 | 2.32 / 2.37 | 1.22 / 1.24 | 1.27 / 1.29 | |
+| latch clocks after their early phase falls, stage 1 / stage 2 (ns) | 0.294 / 0.296 | 0.459 / 0.463 | 0.437 / 0.438 | 0.217 / 0.219 | 0.217 / 0.218 | |
+| slowest 10-90% phase edge (ns) | 0.249 | 0.335 | 0.312 | 0.218 | 0.227 | |
+| clock generator power (uW) | 122.0 | 95.9 | 99.7 | 148.8 | 173.2 | |
 
 The lead is the RC difference of two matched taps and spreads about 1.8 to 1 over the corners, so it
 keeps only 3% to 7% from each end of its window. Mismatch can take it out of the window at the passive
-crossings (see the project README, section Drawn core).
+crossings (see the project README, section Drawn core). Under the extracted core's own phase loads, in
+the settle bench of the same run, ph1e falls 0.586 ns (ff_cold) to 1.021 ns (ss_hot) before ph1, so the
+lead leaves its window at ss_hot by 21 ps there. The slowest phase edges at ss exceed the 0.3 ns that
+the clkgen bench's own error count allows. Both stand open in signoff/pending.
 
 ## Power-up and reset
 
@@ -208,15 +211,14 @@ and peak currents were not measured.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | 33.3 / 3.33 | 45.3 / 4.53 | 43.2 / 4.32 |
-| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | -33.1 / -3.31 | -45.1 / -4.51 | -42.9 / -4.29 |
-| vcm mean current (uA) / charge per cycle (pC) | 0.128 / 0.0128 | -0.0016 / -0.00016 | 0.086 / 0.0086 | 0.196 / 0.0196 | 0.283 / 0.0283 |
-| vcmi mean current (uA) / charge per cycle (pC) | -0.0018 / -0.00018 | -0.0020 / -0.00020 | -0.0019 / -0.00019 | -0.0018 / -0.00018 | -0.0016 / -0.00016 |
+| refp mean current (uA) / charge per cycle (pC) | 38.5 / 3.85 | 35.0 / 3.50 | 33.3 / 3.33 | 45.4 / 4.54 | 43.2 / 4.32 |
+| refn mean current (uA) / charge per cycle (pC) | -38.3 / -3.83 | -34.9 / -3.49 | -33.1 / -3.31 | -45.1 / -4.51 | -42.8 / -4.28 |
+| vcm mean current (uA) / charge per cycle (pC) | 0.137 / 0.0137 | -0.0091 / -0.00091 | 0.091 / 0.0091 | 0.198 / 0.0198 | 0.316 / 0.0316 |
+| vcmi mean current (uA) / charge per cycle (pC) | -0.0010 / -0.00010 | -0.0008 / -0.00008 | -0.0012 / -0.00012 | -0.0016 / -0.00016 | -0.0018 / -0.00018 |
 
 The refp and refn figures are nearly equal and opposite, so nearly all of the charge that refp delivers
 returns through refn, and vcm and vcmi carry almost no net current over a period. The figures are from run
-CI (extracted); run loads gave the same figures at tt, ss_cold and ff_hot. The power from vdd in the next
-section excludes them.
+CI (extracted). The power from vdd in the next section excludes them.
 
 ## Performance
 
@@ -228,15 +230,13 @@ back end (adc bench, run CI, extracted).
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
-| ramp error from the best-fit line (LSB) | 0.434 | 0.854 | 0.515 | 0.437 | 0.761 | at most 2 |
-| ramp slope (dout codes per volt, ideal 3413.3) | 3402.4 | 3375.6 | 3402.8 | 3378.9 | 3399.8 | within 2% |
+| ramp error from the best-fit line (LSB) | 0.515 | 0.838 | 0.478 | 0.437 | 0.693 | at most 2 |
+| ramp slope (dout codes per volt, ideal 3413.3) | 3402.8 | 3375.5 | 3402.2 | 3378.9 | 3397.7 | within 2% |
 | W1 / W2 after calibration (back-end LSB) | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 | within 5% of 256 / 128 |
 | largest residue during calibration (V) | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 | |
-| output common mode at reset release (V) | 0.895 | 0.924 | 0.903 | 0.881 | 0.864 | |
-| power from vdd over the ramp (mW) | 2.11 | 1.58 | 1.79 | 2.48 | 3.16 | at most 6 (tt) |
+| output common mode at reset release (V) | 0.894 | 0.923 | 0.902 | 0.880 | 0.863 | |
+| power from vdd over the ramp (mW) | 2.20 | 1.65 | 1.86 | 2.59 | 3.28 | at most 6 (tt) |
 
-Run loads, an earlier run of this bench at tt, ss_cold and ff_hot, gave the same figures at those
-corners.
 
 ### Amplifier
 
@@ -249,17 +249,16 @@ Loaded by its MDAC in each held phase (amp_loop), and stage 1 settling from a fu
 | DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 | at least 60 |
 | phase margin, stage 1 / stage 2 (deg) | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 | at least 55 |
 | output CM phase margin, stage 1 / stage 2 (deg) | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 | at least 45 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.6 / 86.6 | 85.0 / 84.9 | 82.0 / 81.5 | 88.0 / 86.9 | 80.9 / 80.1 | at least 45 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.5 / 86.6 | 85.0 / 84.8 | 82.0 / 81.5 | 88.0 / 86.8 | 80.9 / 80.1 | at least 45 |
 | loop crossover, stage 1 / stage 2 (MHz) | 93.7 / 74.5 | 70.8 / 57.9 | 73.6 / 60.4 | 118.1 / 91.2 | 123.5 / 96.0 | |
 | feedback factor at 1 MHz, stage 1 / stage 2 | 0.381 / 0.311 | 0.391 / 0.324 | 0.394 / 0.329 | 0.364 / 0.291 | 0.363 / 0.294 | |
-| stage 1 settling error (mV) | 0.0001 | 0.0008 | 0.0014 | 0.0001 | 0.0578 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.138 / 0.026 | 0.394 / 0.022 | 0.431 / 0.013 | 0.137 / 0.029 | 0.174 / 0.028 | at most 0.5 |
-| output common mode in the memory bench (V) | 0.878 | 0.915 | 0.896 | 0.854 | 0.834 | |
+| stage 1 settling error (mV) | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 | at most 1 |
+| memory, stage 1 / stage 2 (mV) | 0.147 / 0.024 | 0.390 / 0.021 | 0.439 / 0.011 | 0.152 / 0.034 | 0.173 / 0.029 | at most 0.5 |
+| output common mode in the memory bench (V) | 0.877 | 0.916 | 0.897 | 0.853 | 0.832 | |
 | input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
 
-The noise row is from run release, because run CI voided the noise bench (its list of contributors named
-devices that the extracted bias generator no longer has). The noise is an estimate from .noise in both
-held phases plus the sampled kT/C, because ngspice has no periodic noise analysis.
+The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
+periodic noise analysis.
 
 ![Loop gain](loop_gain.png)
 
@@ -276,14 +275,21 @@ dotted line is the end of amplification, 0.2 ns before ph1e falls, where the set
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| upper / lower threshold (mV), schematic | 148.5 / -148.5 | 148.5 / -148.5 | 148.5 / -148.5 | 145.5 / -145.5 | 148.5 / -148.5 | within 30 of +-150 |
-| upper threshold, 30 mismatch samples (mV), schematic | 130.5 to 160.5 | 130.5 to 163.5 | | | | within 30 of 150 |
-| lower threshold, 30 mismatch samples (mV), schematic | -160.5 to -133.5 | -157.5 to -130.5 | | | | within 30 of -150 |
-| comparator delay at 1 mV overdrive (ns), schematic | 0.88 | 1.43 | 1.17 | 0.72 | 0.82 | at most 1.5 |
+| upper / lower threshold (mV) | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -151.5 | 148.5 / -148.5 | 148.5 / -151.5 | within 30 of +-150 |
+| upper threshold, 30 mismatch samples (mV) | 133.5 to 169.5 | 136.5 to 169.5 | | | | within 30 of 150 |
+| lower threshold, 30 mismatch samples (mV) | -172.5 to -133.5 | -172.5 to -133.5 | | | | within 30 of -150 |
+| wrong or double DAC selects, ramp and forced codes / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| lat to decision at 1 mV beyond the comparator's own threshold (ns) | 1.49 | 2.16 | 1.99 | 1.17 | 1.29 | at most 2.5 |
+| amp rising to the valid DAC select at 1 mV (ns) | 0.62 | 1.68 | 1.48 | 0.18 | 0.27 | at most 3 |
+| ladder current from refp (uA) / sub-ADC power (uW) | 19.0 / 29.0 | 17.2 / 22.7 | 16.3 / 24.1 | 22.4 / 35.4 | 21.3 / 43.8 | |
+| comparator delay at 1 mV overdrive (ns), schematic | 0.58 | 1.10 | 0.81 | 0.45 | 0.51 | at most 1.5 |
 | wrong comparator decisions, 1 to 750 mV of both signs, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
 
-All from run CI. The thresholds are found on a slow input ramp whose fine steps are 3 mV, so they read in
-steps of 3 mV. Mismatch runs at tt and ss_cold only, with fixed seeds.
+All from run CI, on the extracted sub-ADC except the two comparator rows. The thresholds are found on a
+slow input ramp whose fine steps are 3 mV, so they read in steps of 3 mV. Mismatch runs at tt and ss_cold
+only, with fixed seeds. A DAC select turns on only once both comparators of its stage have decided, so
+the selects of a stage are never on together and a stale code never reaches the capacitors, and a forced
+code ignores the comparators.
 
 ### Logic
 
@@ -317,19 +323,19 @@ offsets, without the charge injection of the switches.
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | share of 40 samples with calibrated SNDR at 1 MHz of at least 56 dB | | 1.00 | 1.00 | | | at least 0.95 |
-| calibrated SNDR at 1 MHz, 40 samples (dB) | 57.11, nominal sample | 57.92 to 58.76 | 57.15 to 57.96 | | | |
-| uncalibrated SNDR at 1 MHz, 40 samples (dB) | 57.73, nominal sample | 56.32 to 58.63 | 56.70 to 57.85 | | | at least 50 (stretch) |
+| calibrated SNDR at 1 MHz, 40 samples (dB) | 57.11, nominal sample | 57.89 to 58.79 | 57.08 to 57.96 | | | |
+| uncalibrated SNDR at 1 MHz, 40 samples (dB) | 57.74, nominal sample | 57.12 to 58.65 | 56.96 to 57.77 | | | at least 50 (stretch) |
 | stage 1 gain, model | 1.9990 | 1.9985 | 1.9986 | 1.9989 | 1.9974 | |
-| stage 1 gain, slope of the settled residue of the extracted core | 1.9980 | 1.9967 | 1.9976 | 1.9977 | 1.9959 | |
-| model stage 1 gain against the extracted transistors (%) | 0.048 | 0.092 | 0.048 | 0.063 | 0.077 | at most 0.3 |
+| stage 1 gain, slope of the settled residue of the extracted blocks | 1.9980 | 1.9968 | 1.9976 | 1.9977 | 1.9959 | |
+| model stage 1 gain against the extracted transistors (%) | 0.048 | 0.088 | 0.048 | 0.062 | 0.077 | at most 0.3 |
 
 The SNDR rows are taken at 1.62 V, slow, at both temperature ends; the tt cells are the nominal sample.
-The SNDR figures are from run model-histogram and run model-sweep, the gains from run model-gain.
+Every figure of this table is from run CI. The histogram below was drawn from that run's model samples.
 
 ![Model SNDR histogram](model_histogram.png)
 
-The calibrated and uncalibrated SNDR of the 40 mismatch samples at ss_cold and ss_hot (run
-model-histogram). The line is the 56 dB that the calibrated SNDR must reach.
+The calibrated and uncalibrated SNDR of the 40 mismatch samples at ss_cold and ss_hot (run CI). The line
+is the 56 dB that the calibrated SNDR must reach.
 
 ![Calibrated spectrum](model_spectrum.png)
 
@@ -347,21 +353,19 @@ about 1% from the 255 and 127 of the converter bench, and that difference has no
 The drawn core (amplifier and both MDACs) measures 234.3 x 243.8 um, with 0 DRC errors in KLayout's PDK
 deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` in run CI). The
 picture shows the routing and device layers. The project README, section Drawn core, describes the
-floorplan and the extracted wiring.
+floorplan and the extracted wiring. The bias generator (45.9 x 47.4 um), the clock generator (132.6 x
+77.9 um) and the sub-ADC (114.2 x 211.6 um) are drawn by the same code and pass the same checks in run CI.
 
 ## Runs
 
 | run | command | commit | figures |
 |---|---|---|---|
-| CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 21d5e39 | every table of blocks and of the converter, except the noise row and the model |
-| release | `signoff run signoff/sinpa.toml --release` in a fresh clone | 581baa4 | the noise row |
+| CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 8b68279 | every table of blocks, of the converter and of the model, and the model histogram (drawn by `python3 -m model.results histogram --corners ss_cold ss_hot --runs build/signoff/sinpa build/signoff/sinpa` in that clone) |
 | loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | calibration and ramp plots (tt) |
 | plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
-| model-histogram | `make model-histogram`: `signoff sim signoff/sinpa.toml model --corner C --samples 40 -j 3` at ss_cold and ss_hot, then model/results.py | 80e3126 | model SNDR of 40 samples, histogram |
-| model-sweep | `make model-sweep`: the model bench at tt, nominal sample, then model/results.py at 11 input frequencies | 80e3126 | model SNDR at tt, frequency sweep, spectrum |
-| model-gain | `signoff sim signoff/sinpa.toml model_gain --corner C --samples 0` for each corner C | 80e3126 | model stage 1 gain against the transistors |
+| model-sweep | `make model-sweep`: the model bench at tt, nominal sample, then model/results.py at 11 input frequencies | 80e3126 | model SNDR at tt against frequency, spectrum (with the thresholds of bare schematic comparators, before the model took them from the extracted sub-ADCs) |
 
-`make -j3 plots` runs the three benches at once. The adc bench takes about 35 CPU minutes on the
-extracted core, and amp_loop and settle a few minutes each. tools/plots.py redraws the plots from runs
+`make -j3 plots` runs the three benches at once. The adc bench takes about 33 CPU minutes on the four
+extractions, and amp_loop and settle a few minutes each. tools/plots.py redraws the plots from runs
 that exist, and says how in its docstring.
 
