@@ -246,7 +246,7 @@ Windows centred on the schematic instead of the extraction
    gap. Each tap's driver now discharges its RC node directly, so the taps delay falling edges only and
    the gap is made of gate delays. The taps are 100 and 155 fF on 10 kohm, each phase is drawn as two equal
    halves, and the gates inside the loop are sized for their wiring. On the extraction the gaps are 1.15
-   to 2.49 ns and the leads 0.518 to 0.973 ns over the corners and the crossings. The lead cannot keep a
+   to 2.49 ns and the leads 0.518 to 0.973 ns over the corners and the crossings. The early-phase lead cannot keep a
    wider margin, because R times C alone spreads 1.82 to 1 over those conditions against a 2 to 1 window.
 
 Gap under 1 ns once the taps delayed falling edges only
@@ -270,7 +270,7 @@ Lead of phase 2 shorter than that of phase 1
    redone after any change to the plan.
 
 Early-phase lead under mismatch
-   The rows judge the lead without mismatch. With mismatch on, four samples of the extraction at each
+   The rows judge the early-phase lead without mismatch. With mismatch on, four samples of the extraction at each
    crossing gave leads of 0.483 to 0.585 ns at ss_low_passives and 0.913 to 1.070 ns at ff_high_passives,
    so several fall outside the window. Each receiver trips near vdd - |Vtp|, on the flat tail of its RC
    rise, where a few millivolts of threshold mismatch move the edge by tens of picoseconds, and the tap pair
@@ -281,7 +281,7 @@ Early-phase lead under mismatch
 Lead over its window with the sub-ADCs on the phases
    The clkgen bench loaded each latch clock with two bare comparators and each phase with switch gates
    alone, while in the front end each latch clock drives its sub-ADC's clock buffer and each amplifying
-   phase also drives that sub-ADC's encoder. With both sub-ADCs' extractions in the bench, the lead rose
+   phase also drives that sub-ADC's encoder. With both sub-ADCs' extractions in the bench, the early-phase lead rose
    by about 4% and read 1.013 ns at ss_hot. The late taps are 2.5 fF smaller (sides 8.56 and 8.60 um),
    which gives leads of 0.535 ns at ff_cold to 0.968 ns at ss_hot.
 
@@ -289,7 +289,7 @@ Lead over its window under the core's own load
    The settle bench, whose phases carry the extracted core, its routes and both sub-ADCs, prints ph1e
    falling 1.021 ns before ph1 at ss_hot, while the clkgen bench, whose phases carry 150 fF of gate load
    that estimates the core's switches, gives 0.968 ns there. The core loads ph1 more than ph1e, so the
-   phase's own edge adds to the lead. The clkgen bench should take the core's extracted phase loads and
+   phase's own edge adds to the early-phase lead. The clkgen bench should take the core's extracted phase loads and
    the taps be re-centred on them. With both sub-ADCs on its lines, the clkgen bench's slowest phase edge
    also reads 0.335 ns at ss_cold against the 0.3 ns that its error count allows, so the last driver
    stages need sizing for the same loads. Not mended yet, and the pending list holds both.

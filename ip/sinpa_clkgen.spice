@@ -32,7 +32,7 @@ xp a vss y vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 .subckt sinpa_clkgen_delay a y vdd vss side=7
 * The driver charges r through the resistor and discharges it directly, so only a falling edge of a is
 * delayed by RC, and the rising edge, which is part of the gap, takes a few gate delays. The 8 um PMOS (0.37 to
-* 0.55 kohm) is small against the 10 kohm resistor, which keeps its own spread out of the lead.
+* 0.55 kohm) is small against the 10 kohm resistor, which keeps its own spread out of the early-phase lead.
 xdp d a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdn r a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr d r vss sky130_fd_pr__res_high_po_0p69 l=20.5
@@ -40,7 +40,7 @@ xc r vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * ratioed receiver
 * A strong low-threshold PMOS makes a rising input switch near vdd - |Vtp|, which is a larger share of a high supply,
-* so the receiver offsets part of the RC spread. A plain inverter here spread the lead 2.0 to 1 over the corners and
+* so the receiver offsets part of the RC spread. A plain inverter here spread the early-phase lead 2.0 to 1 over the corners and
 * crossings, against 1.87 to 1.
 xrn q r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrp q r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,8 +72,8 @@ xbb mb yb vdd vss sinpa_clkgen_inv wn={wn} wp={wp}
 .subckt sinpa_clkgen_phase start ph phb phe pheb sel vdd vss late=8.56
 
 * early tap 100 fF, late tap about 152 fF, for a 0.72 ns lead at tt with the sub-ADC on each phase
-* Both are large against the 15 to 19 fF of wiring on their r nodes, and only their difference sets the lead.
-* The lead spreads 1.87 to 1 over the corners and crossings, nearly all of it from R times C (1.82 to 1),
+* Both are large against the 15 to 19 fF of wiring on their r nodes, and only their difference sets the early-phase lead.
+* The early-phase lead spreads 1.87 to 1 over the corners and crossings, nearly all of it from R times C (1.82 to 1),
 * so it is centred on the extraction and keeps only about 3% from each end of its window.
 xearly start x vdd vss sinpa_clkgen_delay side=6.92
 xlate start y vdd vss sinpa_clkgen_delay side={late}

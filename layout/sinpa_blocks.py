@@ -56,7 +56,7 @@ def clkgen_plan(parts):
     # Draw each phase as two equal halves, the early tap on the left and the late tap on the
     # right, in signal order from the delay passives up to the phase drivers. Both halves and
     # both phases share one order, so that x and y, en and pn, and the two r nodes carry equal
-    # wiring and the lead stays the schematic's.
+    # wiring and the early-phase lead stays the schematic's.
     def phase(instance):
         def of(*names):
             return pick(*[f"{instance}.{name}" for name in names])

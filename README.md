@@ -156,12 +156,12 @@ estimates, and the routes between the blocks are estimated in sinpa_routes (see 
 The clock generator's taps delay the falling edges only. Each tap's driver charges its node through a
 10 kohm res_high_po_0p69 and discharges it directly, so the early phase's lead is the RC difference of two
 matched taps (about 100 and 152 fF of cap_mim_m3_1, large against the 15 to 19 fF of wiring on each tap
-node), while the gap is made of gate delays and the loaded phase lines. The lead spreads about 1.8 to 1
+node), while the gap is made of gate delays and the loaded phase lines. The early-phase lead spreads about 1.8 to 1
 over the corners and 1.9 to 1 with the crossings, against a window of 2 to 1, so it keeps only 3% to 7% from
 each end of its window. Four mismatch samples at each of the two passive crossings, run in plain ngspice
 on copies of the bench decks before the last re-centring (late taps 2.5 fF larger, comparators instead of
 sub-ADCs as load), gave leads of 0.483 to 0.585 ns at ss_low_passives and 0.913 to 1.070 ns at
-ff_high_passives, so mismatch can take the lead out of its window there. The clock rows have no mismatch
+ff_high_passives, so mismatch can take the early-phase lead out of its window there. The clock rows have no mismatch
 samples, so the sign-off does not judge this, and doc/design_notes.rst (section Clock generator) records
 it.
 

@@ -101,7 +101,7 @@ both sub-ADCs on the latch clocks and the amplifying phases (run CI, extracted).
 | slowest 10-90% phase edge (ns) | 0.249 | 0.335 | 0.312 | 0.218 | 0.227 | |
 | clock generator power (uW) | 122.0 | 95.9 | 99.7 | 148.8 | 173.2 | |
 
-The lead is the RC difference of two matched taps and spreads about 1.8 to 1 over the corners, so it
+The early-phase lead is the RC difference of two matched taps and spreads about 1.8 to 1 over the corners, so it
 keeps only 3% to 7% from each end of its window. Mismatch can take it out of the window at the passive
 crossings (see the project README, section Drawn core). Under the extracted core's own phase loads, in
 the settle bench of the same run, ph1e falls 0.586 ns (ff_cold) to 1.021 ns (ss_hot) before ph1, so the
