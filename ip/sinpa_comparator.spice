@@ -12,7 +12,8 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7
 * The reference pair is crossed (refn beside inp) so that the decision is the sign of (inp - inn) - (refp - refn).
 * LVT, because the drawn xa, xb, oa and ob carry 15 to 18 fF of wire each. At ss, -20 C the falling
 * latch node then reaches half the supply 1.05 ns after lat instead of 1.7 ns, and the drawn 1 mV
-* decision takes 2.2 ns instead of 3.0 ns.
+* decision takes 2.2 ns instead of 3.0 ns. The threshold sigma rose from about 6.6 to about 9.5 mV
+* (30 samples on the extracted sub-ADC), which still leaves 7.5 mV of the 30 mV window.
 xin1 xa inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin2 xb inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xref1 xb refp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
