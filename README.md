@@ -496,8 +496,11 @@ not caught: it patched the comparator's schematic without redrawing the sub-ADC,
 bench now simulates, so the thresholds read +148.5 / -148.5 mV and `signoff run signoff/sinpa.toml` ended
 SIGNOFF FAIL on its faults check, the only item that failed. The fault now redraws the layout. On a
 patched and redrawn copy, `signoff sim signoff/sinpa.toml subadc --corner C --samples 0` read -145.5 to
--148.5 mV at the five corners, and `signoff run signoff/sinpa.toml --only faults` on a fresh clone of
-commit e189c3b gave @@FAULTS@@.
+-148.5 mV at the five corners. `signoff run signoff/sinpa.toml --only faults` on a fresh clone of commit
+e189c3b ran all six patched copies, and each failed its row at the corners above (the uncrossed reference
+at all five, -148.5 to -145.5 mV). That run was stopped while it recomputed the clean rows one at a time,
+so it gave no verdict. The clean rows passed in the run at 8b68279, and the whole of .ci/run was not
+repeated after the mend.
 
 These are benchmarks, not timed tests. User CPU time of one run on one thread, measured while the machine
 carried four to eight other simulations, which lengthens a run by up to about twice:
