@@ -37,6 +37,13 @@ vinn inns 0 pwl(
 rinp inps inp 100
 rinn inns inn 100
 
+* Stage 2's sub-ADC takes the amplifier output, so its inputs sit at the amplifier's output common mode
+* while its ladder stays at vcm. Its thresholds are searched at both ends of the band that the output
+* common mode is held in.
+.param stage2_cm=0.865 stage2_cm_spread=0.065
+.csparam stage2_cm_low={stage2_cm - stage2_cm_spread}
+.csparam stage2_cm_high={stage2_cm + stage2_cm_spread}
+
 * force inputs, changed in the middle of amp so that the latches must hold the old code
 * forced -1, 0, +1, free, +1 (fp and fm both set), free, free, forced -1
 vforce forces 0 pwl(0n 0 6735n 0 6735.2n {vdd} 7035n {vdd} 7035.2n 0 7135n 0
@@ -155,6 +162,107 @@ let psup = -v(vdd) * i(vsup)
 meas tran pavg avg psup from=100n to=7700n
 let subadc_power_uw = 1e6 * pavg
 print ladder_ua subadc_power_uw
+
+* search stage 2's thresholds at each end of the common-mode band, on the same sub-ADC
+* Each run holds -0.3 V, the lower and then the upper test level for a cycle each, first at the low
+* common mode and then at the high one, so every comparator decides from a cycle that it decided low.
+* The brackets reach further out than in, because a low input common mode raises both magnitudes. Six
+* halvings of 192 mV leave 3 mV, the ramp's own step. A search that never moves one end of its bracket
+* prints a value within 3 mV of that end, outside the window of the threshold rows.
+let cm_low = stage2_cm_low
+let cm_high = stage2_cm_high
+set cm0 = "$&cm_low"
+set cm1 = "$&cm_high"
+set low0 = -0.294
+set high0 = -0.102
+set low1 = 0.102
+set high1 = 0.294
+set low2 = -0.294
+set high2 = -0.102
+set low3 = 0.102
+set high3 = 0.294
+set step = 1
+repeat 6
+  let middle = ($low0 + $high0) / 2
+  set mid0 = "$&middle"
+  let middle = ($low1 + $high1) / 2
+  set mid1 = "$&middle"
+  let middle = ($low2 + $high2) / 2
+  set mid2 = "$&middle"
+  let middle = ($low3 + $high3) / 2
+  set mid3 = "$&middle"
+  let level = $cm0 - 0.15
+  set p0 = "$&level"
+  let level = $cm0 + 0.15
+  set n0 = "$&level"
+  let level = $cm0 + $mid0 / 2
+  set p1 = "$&level"
+  let level = $cm0 - $mid0 / 2
+  set n1 = "$&level"
+  let level = $cm0 + $mid1 / 2
+  set p2 = "$&level"
+  let level = $cm0 - $mid1 / 2
+  set n2 = "$&level"
+  let level = $cm1 - 0.15
+  set p3 = "$&level"
+  let level = $cm1 + 0.15
+  set n3 = "$&level"
+  let level = $cm1 + $mid2 / 2
+  set p4 = "$&level"
+  let level = $cm1 - $mid2 / 2
+  set n4 = "$&level"
+  let level = $cm1 + $mid3 / 2
+  set p5 = "$&level"
+  let level = $cm1 - $mid3 / 2
+  set n5 = "$&level"
+  alter @vinp[pwl] = [ 0 $p0 100n $p0 100.2n $p1 200n $p1 200.2n $p2 300n $p2 300.2n $p3 400n $p3 400.2n $p4 500n $p4 500.2n $p5 ]
+  alter @vinn[pwl] = [ 0 $n0 100n $n0 100.2n $n1 200n $n1 200.2n $n2 300n $n2 300.2n $n3 400n $n3 400.2n $n4 500n $n4 500.2n $n5 ]
+  tran 2n 600n
+  let vh = 0.5 * vecmax(v(vdd))
+  meas tran r0 find v(lo) at=190n
+  meas tran r1 find v(hi) at=290n
+  meas tran r2 find v(lo) at=490n
+  meas tran r3 find v(hi) at=590n
+  if r0 gt vh
+    set high0 = $mid0
+  else
+    set low0 = $mid0
+  end
+  if r1 gt vh
+    set high1 = $mid1
+  else
+    set low1 = $mid1
+  end
+  if r2 gt vh
+    set high2 = $mid2
+  else
+    set low2 = $mid2
+  end
+  if r3 gt vh
+    set high3 = $mid3
+  else
+    set low3 = $mid3
+  end
+  echo "stage 2 search step $step of 6 at $cm0 and $cm1 V: lo $low0 $high0, hi $low1 $high1, lo $low2 $high2, hi $low3 $high3"
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* thresholds at each end, and the one furthest from its nominal value
+let thr2_lo_low_cm_mv = 500 * ($low0 + $high0)
+let thr2_hi_low_cm_mv = 500 * ($low1 + $high1)
+let thr2_lo_high_cm_mv = 500 * ($low2 + $high2)
+let thr2_hi_high_cm_mv = 500 * ($low3 + $high3)
+print thr2_lo_low_cm_mv thr2_hi_low_cm_mv thr2_lo_high_cm_mv thr2_hi_high_cm_mv
+let thr2_lo_mv = thr2_lo_low_cm_mv
+if abs(thr2_lo_high_cm_mv + 150) gt abs(thr2_lo_low_cm_mv + 150)
+  let thr2_lo_mv = thr2_lo_high_cm_mv
+end
+let thr2_hi_mv = thr2_hi_low_cm_mv
+if abs(thr2_hi_high_cm_mv - 150) gt abs(thr2_hi_low_cm_mv - 150)
+  let thr2_hi_mv = thr2_hi_high_cm_mv
+end
+print thr2_hi_mv thr2_lo_mv
 .endc
 
 .end

@@ -230,6 +230,28 @@ Planted reference fault missed once the sub-ADC was extracted
    the layout (build = "make layout"), and on a patched copy the upper threshold read -145.5 to -148.5 mV
    at the five corners (`signoff sim signoff/sinpa.toml subadc --corner C --samples 0`).
 
+Stage 2's thresholds taken at stage 1's input common mode
+   The sub-ADC bench and the model drove both sub-ADCs at 0.9 V, but stage 2's sub-ADC takes the
+   amplifier output, whose common mode moved from 0.834 to 0.924 V over the corners, while its ladder taps
+   stay at vcm. The input and reference pairs share one tail, so an input pair below the reference pair
+   takes less of the current, and both threshold magnitudes grow. A bisection to 0.9 mV on the nominal
+   extraction gave these thresholds (lower / upper, mV):
+
+   ==========  ==============  ==============  ==============  ==============  ==============  ==============
+   corner      0.80 V          0.83 V          0.85 V          0.87 V          0.90 V          0.93 V
+   ==========  ==============  ==============  ==============  ==============  ==============  ==============
+   tt          -195.5 / 193.6  -178.6 / 182.3  -169.2 / 165.5  -160.8 / 162.7  -149.5 / 149.5  -143.9 / 141.1
+   ss_cold     -208.6 / 211.4  -185.2 / 188.0  -173.0 / 175.8  -162.7 / 165.5  -149.5 / 151.4  -138.3 / 140.2
+   ==========  ==============  ==============  ==============  ==============  ==============  ==============
+
+   The magnitudes fall by about 45 mV (tt) and 60 mV (ss_cold) per 100 mV of input common mode between
+   0.80 and 0.90 V, and by about 25 and 40 mV above 0.90 V. The subadc bench now searches stage 2's
+   thresholds at both ends of the output common-mode band (the stage2_cm and stage2_cm_spread parameters,
+   0.80 and 0.93 V), on the same sub-ADC after the ramp, and prints the worse end of each threshold as
+   thr2_hi_mv and thr2_lo_mv. Those rows fail at the low end of that band. With the mismatch spread of
+   the 30-sample rows (about 18 mV to the worst sample), stage 2's input common mode must stay within
+   roughly 0.88 to 0.93 V, unless stage 2's ladder is made to follow the output common mode.
+
 Clock generator
 ---------------
 
