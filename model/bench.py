@@ -59,6 +59,7 @@ def run_model(arguments):
     rng = np.random.default_rng([seed(), arguments.stream])
     converter = pipeline.from_blocks(found, rng)
     describe(converter)
+    report("subadc2_cm_v", found.stage2_cm)
     result = spectra(converter, arguments.frequency)
     w1, w2 = result["weights"]
     report("w1_lsb", w1 / 8)

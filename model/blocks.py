@@ -207,8 +207,8 @@ def level_lines(high):
     return "\n".join(lines)
 
 
-RAMP_DECK = """\
-* Sinpa model sub-ADC thresholds from a slow ramp
+SEARCH_DECK = """\
+* Sinpa model sub-ADC thresholds by bisection
 
 .include {header}
 .include {netlist}
@@ -232,15 +232,19 @@ rforce free_s force 100
 rfp free_s fp 100
 rfm free_s fm 100
 
-* ramp of {rate} mV a cycle through each threshold window, fast between them
-vinp inp_s 0 pwl({ramp_p})
-vinn inn_s 0 pwl({ramp_n})
-rinp inp_s inp 100
-rinn inn_s inn 100
+* inputs of each sub-ADC at its own common mode, set by the search below
+vinp1 inp1_s 0 pwl(0 {cm1})
+vinn1 inn1_s 0 pwl(0 {cm1})
+vinp2 inp2_s 0 pwl(0 {cm2})
+vinn2 inn2_s 0 pwl(0 {cm2})
+rinp1 inp1_s inp1 100
+rinn1 inn1_s inn1 100
+rinp2 inp2_s inp2 100
+rinn2 inn2_s inn2 100
 
-* both sub-ADCs on the same input, each loaded by its DAC switch gates
-xsub1 vdd 0 inp inn refp refn lat amp force fp fm d1p d1m d1z hi1 lo1 sinpa_subadc
-xsub2 vdd 0 inp inn refp refn lat amp force fp fm d2p d2m d2z hi2 lo2 sinpa_subadc
+* one sub-ADC a stage, each loaded by its DAC switch gates
+xsub1 vdd 0 inp1 inn1 refp refn lat amp force fp fm d1p d1m d1z hi1 lo1 sinpa_subadc
+xsub2 vdd 0 inp2 inn2 refp refn lat amp force fp fm d2p d2m d2z hi2 lo2 sinpa_subadc
 xld1p 0 d1p 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
 xld1m 0 d1m 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
 xld1z 0 d1z 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
@@ -248,27 +252,104 @@ xld2p 0 d2p 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=7
 xld2m 0 d2m 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
 xld2z 0 d2z 0 0 sky130_fd_pr__nfet_01v8 w=35 l=0.15 ad=10.2 as=10.2 pd=70.6 ps=70.6
 
-* Relax reltol to 1e-3, a sixth of the ramp's 6 mV step.
+* Relax reltol to 1e-3, a third of the search's last bracket of 3 mV.
 .option reltol=1e-3
 
-.save v(inp) v(inn) v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
+.save v(vdd) v(hi1) v(lo1) v(hi2) v(lo2)
 
 .control
 set num_threads=1
-echo "blocks: ramp, {stop} ns"
-tran 2n {stop}n
-let vdiff = v(inp) - v(inn)
-wrdata {directory}/ramp.txt vdiff v(lat) v(hi1) v(lo1) v(hi2) v(lo2)
+
+* halve each threshold's bracket in turn, both sub-ADCs in the same runs
+* Each run holds -0.3 V, the lower and then the upper test level for a cycle each, so every comparator
+* decides from a cycle that it decided low, as on a rising ramp.
+set low0 = {low}
+set high0 = {high}
+set low1 = {low_upper}
+set high1 = {high_upper}
+set low2 = {low}
+set high2 = {high}
+set low3 = {low_upper}
+set high3 = {high_upper}
+set step = 1
+repeat {halvings}
+  let middle = ($low0 + $high0) / 2
+  set mid0 = "$&middle"
+  let middle = ($low1 + $high1) / 2
+  set mid1 = "$&middle"
+  let middle = ($low2 + $high2) / 2
+  set mid2 = "$&middle"
+  let middle = ($low3 + $high3) / 2
+  set mid3 = "$&middle"
+  let level = {cm1} + $mid0 / 2
+  set p0 = "$&level"
+  let level = {cm1} - $mid0 / 2
+  set n0 = "$&level"
+  let level = {cm1} + $mid1 / 2
+  set p1 = "$&level"
+  let level = {cm1} - $mid1 / 2
+  set n1 = "$&level"
+  let level = {cm2} + $mid2 / 2
+  set p2 = "$&level"
+  let level = {cm2} - $mid2 / 2
+  set n2 = "$&level"
+  let level = {cm2} + $mid3 / 2
+  set p3 = "$&level"
+  let level = {cm2} - $mid3 / 2
+  set n3 = "$&level"
+  alter @vinp1[pwl] = [ 0 {start1_p} 100n {start1_p} 100.2n $p0 200n $p0 200.2n $p1 ]
+  alter @vinn1[pwl] = [ 0 {start1_n} 100n {start1_n} 100.2n $n0 200n $n0 200.2n $n1 ]
+  alter @vinp2[pwl] = [ 0 {start2_p} 100n {start2_p} 100.2n $p2 200n $p2 200.2n $p3 ]
+  alter @vinn2[pwl] = [ 0 {start2_n} 100n {start2_n} 100.2n $n2 200n $n2 200.2n $n3 ]
+  tran 2n 300n
+  let vh = 0.5 * vecmax(v(vdd))
+  meas tran r0 find v(lo1) at=190n
+  meas tran r1 find v(hi1) at=290n
+  meas tran r2 find v(lo2) at=190n
+  meas tran r3 find v(hi2) at=290n
+  if r0 gt vh
+    set high0 = $mid0
+  else
+    set low0 = $mid0
+  end
+  if r1 gt vh
+    set high1 = $mid1
+  else
+    set low1 = $mid1
+  end
+  if r2 gt vh
+    set high2 = $mid2
+  else
+    set low2 = $mid2
+  end
+  if r3 gt vh
+    set high3 = $mid3
+  else
+    set low3 = $mid3
+  end
+  echo "blocks: search step $step of {halvings}: lo1 $low0 $high0, hi1 $low1 $high1, lo2 $low2 $high2, hi2 $low3 $high3"
+  let next = $step + 1
+  set step = "$&next"
+  destroy all
+end
+echo "bracket_lo1 = $low0 $high0"
+echo "bracket_hi1 = $low1 $high1"
+echo "bracket_lo2 = $low2 $high2"
+echo "bracket_hi2 = $low3 $high3"
 echo "blocks: done"
 .endc
 
 .end
 """
 
-# ramp windows in V differential, cycles of 100 ns
-RAMP_WINDOW = 0.036
-RAMP_CYCLES = 12
-RAMP_LEAD = 2
+# threshold search: brackets in V differential of each threshold's magnitude, halved once a run of three cycles
+# The brackets reach further out than in, because a low input common mode raises both magnitudes.
+THRESHOLD = 0.15
+SEARCH_INNER = 0.102
+SEARCH_OUTER = 0.294
+SEARCH_HALVINGS = 6
+VCM = 0.9
+LEAD_LEVEL = -0.3
 
 
 class SimulationError(RuntimeError):
@@ -297,6 +378,7 @@ class Blocks:
     thresholds1: tuple
     thresholds2: tuple
     kelvin: float
+    stage2_cm: float = None
 
 
 def environment():
@@ -371,20 +453,6 @@ def table(path, columns):
     return data[:, 0], data[:, 1::2]
 
 
-def ramp_source():
-    """Differential PWL ramp points through both threshold windows."""
-    period = 100.0
-    lead = RAMP_LEAD * period
-    slow = RAMP_CYCLES * period
-    low_start, high_start = -0.15 - RAMP_WINDOW, 0.15 - RAMP_WINDOW
-    points = [(0.0, low_start), (lead, low_start), (lead + slow, low_start + 2 * RAMP_WINDOW),
-              (lead + slow + 2 * period, high_start), (lead + 2 * slow + 2 * period, high_start + 2 * RAMP_WINDOW),
-              (lead + 2 * slow + 3 * period, high_start + 2 * RAMP_WINDOW)]
-    positive = " ".join(f"{time:g}n {0.9 + level / 2:.5f}" for time, level in points)
-    negative = " ".join(f"{time:g}n {0.9 - level / 2:.5f}" for time, level in points)
-    return positive, negative, points[-1][0]
-
-
 def sweep_core(header, netlist, directory, vdd, reuse=False):
     stages = []
     for stage, high in ((1, HIGH_IN_PH1), (2, HIGH_IN_PH2)):
@@ -417,37 +485,46 @@ def sweep_core(header, netlist, directory, vdd, reuse=False):
     return values, sweeps
 
 
-def thresholds(time, vdiff, latch, decision):
-    """Threshold of one comparator: midpoint of the input at the last low and the first high decision."""
-    rising = np.flatnonzero((latch[:-1] < 0.9) & (latch[1:] >= 0.9)) + 1
-    if len(rising) < 4:
-        raise SimulationError("ramp: fewer than four latch edges")
-    edges = time[rising]
-    inputs = np.interp(edges, time, vdiff)
-
-    # read each decision just before the next latch edge
-    read_at = np.append(edges[1:] - 2e-9, time[-1])
-    states = np.interp(read_at, time, decision) > 0.9
-    if states[0] or not states[-1]:
-        raise SimulationError("ramp: a comparator never changed its decision")
-    first = int(np.argmax(states))
-    return (inputs[first - 1] + inputs[first]) / 2
+def bracket(text, name):
+    """Last bracket of one threshold search, as printed by the deck."""
+    found = re.findall(rf"^{name} = (\S+) (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"'{name}' printed {len(found)} times")
+    try:
+        low, high = (float(word) for word in found[0])
+    except ValueError:
+        raise SimulationError(f"'{name}' is not a pair of numbers: {' '.join(found[0])}") from None
+    return low, high
 
 
-def ramp_thresholds(header, netlist, directory, reuse=False):
-    rate = 1000 * 2 * RAMP_WINDOW / RAMP_CYCLES
-    positive, negative, stop = ramp_source()
-    deck = RAMP_DECK.format(header=header, netlist=netlist, directory=directory, rate=f"{rate:g}",
-                            ramp_p=positive, ramp_n=negative, stop=f"{stop:g}")
-    run_ngspice(deck, directory, "ramp", reuse)
-    time, data = table(directory / "ramp.txt", 6)
-    vdiff, latch, hi1, lo1, hi2, lo2 = data.T
-    middle = np.flatnonzero(vdiff > 0)[0]
-    low, high = slice(0, middle), slice(middle, None)
+def search_thresholds(header, netlist, directory, stage2_cm, reuse=False):
+    """Both sub-ADCs' thresholds, stage 1's at vcm and stage 2's at the amplifier's output common mode."""
+    if not 0.5 < stage2_cm < 1.3:
+        raise SimulationError(f"search: stage 2 input common mode {stage2_cm:.4f} V is out of range")
+    starts = {}
+    for stage, common in ((1, VCM), (2, stage2_cm)):
+        starts[f"start{stage}_p"] = f"{common + LEAD_LEVEL / 2:.5f}"
+        starts[f"start{stage}_n"] = f"{common - LEAD_LEVEL / 2:.5f}"
+    deck = SEARCH_DECK.format(header=header, netlist=netlist, cm1=f"{VCM:.5f}", cm2=f"{stage2_cm:.5f}",
+                              low=f"{-SEARCH_OUTER:g}", high=f"{-SEARCH_INNER:g}", low_upper=f"{SEARCH_INNER:g}",
+                              high_upper=f"{SEARCH_OUTER:g}",
+                              halvings=SEARCH_HALVINGS, **starts)
+    text = run_ngspice(deck, directory, "search", reuse)
     result = []
-    for upper, lower in ((hi1, lo1), (hi2, lo2)):
-        result.append((thresholds(time[low], vdiff[low], latch[low], lower[low]),
-                       thresholds(time[high], vdiff[high], latch[high], upper[high])))
+    for stage in (1, 2):
+        pair = []
+        for side, sign in (("lo", -1), ("hi", 1)):
+            low, high = bracket(text, f"bracket_{side}{stage}")
+            ends = sorted((sign * SEARCH_INNER, sign * SEARCH_OUTER))
+            width = (SEARCH_OUTER - SEARCH_INNER) / 2 ** SEARCH_HALVINGS
+            if abs(high - low - width) > 1e-6:
+                raise SimulationError(f"search: {side}{stage} bracket {low:g} to {high:g} is not {width:g} wide")
+
+            # a search that never moved one end lies at or beyond that end of its bracket
+            if low <= ends[0] + 1e-6 or high >= ends[1] - 1e-6:
+                raise SimulationError(f"search: {side}{stage} threshold outside {ends[0]:g} to {ends[1]:g} V")
+            pair.append((low + high) / 2)
+        result.append(tuple(pair))
     return result
 
 
@@ -484,9 +561,12 @@ def simulate(thresholds_too=True, reuse=None):
     stage1, stage2 = stage_from(values, sweeps[0], 1), stage_from(values, sweeps[1], 2)
     if not thresholds_too:
         return Blocks(stage1=stage1, stage2=stage2, thresholds1=None, thresholds2=None, kelvin=kelvin)
-    (low1, high1), (low2, high2) = ramp_thresholds(header, netlist, directory, bool(reuse))
-    return Blocks(stage1=stage1, stage2=stage2, thresholds1=(low1, high1), thresholds2=(low2, high2),
-                  kelvin=kelvin)
+
+    # stage 2's sub-ADC takes stage 1's residue at the output common mode of the held phase
+    stage2_cm = float(np.interp(0.0, sweeps[0][:, 0], sweeps[0][:, 2]))
+    thresholds1, thresholds2 = search_thresholds(header, netlist, directory, stage2_cm, bool(reuse))
+    return Blocks(stage1=stage1, stage2=stage2, thresholds1=thresholds1, thresholds2=thresholds2, kelvin=kelvin,
+                  stage2_cm=stage2_cm)
 
 
 SETTLED_DECK = """\

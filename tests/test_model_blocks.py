@@ -15,24 +15,25 @@ def write_sweep(path, gain, offset):
     np.savetxt(path, np.column_stack(columns))
 
 
-def write_ramp(path):
-    """Latch edges every 100 ns on the deck's ramp, each comparator deciding at its own threshold."""
-    positive, _, stop = blocks.ramp_source()
-    times = np.array([float(word[:-1]) for word in positive.split()[0::2]]) * 1e-9
-    levels = np.array([float(word) for word in positive.split()[1::2]]) * 2 - 1.8
-    time = np.arange(0, stop * 1e-9, 0.5e-9)
-    vdiff = np.interp(time, times, levels)
-    latch = np.where(np.mod(time - 10e-9, 100e-9) < 50e-9, 1.8, 0.0)
-    latch[time < 10e-9] = 0
-    edges = time[1:][(latch[:-1] < 0.9) & (latch[1:] >= 0.9)]
-    columns = [time, vdiff, time, latch]
-    for name in ("hi1", "lo1", "hi2", "lo2"):
-        state = np.zeros_like(time)
-        for edge in edges:
-            decided = np.interp(edge, time, vdiff) > THRESHOLDS[name]
-            state[time >= edge + 1e-9] = 1.8 if decided else 0.0
-        columns += [time, state]
-    np.savetxt(path, np.column_stack(columns))
+def searched(sign, threshold):
+    """Last bracket of the deck's bisection for a comparator that decides high above its threshold."""
+    low, high = sorted((sign * blocks.SEARCH_INNER, sign * blocks.SEARCH_OUTER))
+    for _ in range(blocks.SEARCH_HALVINGS):
+        middle = (low + high) / 2
+        if middle > threshold:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def write_search(path, thresholds=THRESHOLDS):
+    lines = ["blocks: search step 1 of 6"]
+    for name in ("lo1", "hi1", "lo2", "hi2"):
+        low, high = searched(1 if name.startswith("hi") else -1, thresholds[name])
+        lines.append(f"bracket_{name} = {low:.6e} {high:.6e}")
+    lines.append("blocks: done")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def fake_run(directory):
@@ -47,10 +48,9 @@ def fake_run(directory):
             lines += [f"{kind}{stage}_p = {value * 1.001:g}", f"{kind}{stage}_n = {value * 0.999:g}"]
     lines.append("blocks: done")
     (directory / "core.log").write_text("\n".join(lines) + "\n")
-    (directory / "ramp.log").write_text("blocks: ramp\nblocks: done\n")
     write_sweep(directory / "sweep1.txt", 3000.0, 1e-3)
     write_sweep(directory / "sweep2.txt", 2500.0, -2e-3)
-    write_ramp(directory / "ramp.txt")
+    write_search(directory / "search.log")
     return directory
 
 
@@ -64,17 +64,38 @@ def test_run_is_read_back(tmp_path):
     assert abs(found.stage2.offset + 2e-3) < 1e-12
     assert abs(found.kelvin - 253.15) < 1e-9
 
-    # each threshold within half a ramp step, lower and upper in their own order
-    step = 2 * blocks.RAMP_WINDOW / blocks.RAMP_CYCLES
+    # each threshold within half the last bracket, lower and upper in their own order
+    step = (blocks.SEARCH_OUTER - blocks.SEARCH_INNER) / 2 ** blocks.SEARCH_HALVINGS
     assert abs(found.thresholds1[0] - THRESHOLDS["lo1"]) <= step / 2 + 1e-9
     assert abs(found.thresholds1[1] - THRESHOLDS["hi1"]) <= step / 2 + 1e-9
     assert abs(found.thresholds2[0] - THRESHOLDS["lo2"]) <= step / 2 + 1e-9
     assert abs(found.thresholds2[1] - THRESHOLDS["hi2"]) <= step / 2 + 1e-9
+    assert abs(found.stage2_cm - 0.9) < 1e-12
+
+
+def test_stage2_searched_at_output_common_mode(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake_ngspice(deck, directory, name, reuse=False):
+        decks[name] = deck
+        write_search(directory / "search.log")
+        return (directory / "search.log").read_text()
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_ngspice)
+    blocks.search_thresholds(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 0.8734)
+    deck = decks["search"]
+    print("search deck sources:", [line for line in deck.splitlines() if line.startswith("vin")], flush=True)
+
+    # stage 1's sub-ADC at vcm and stage 2's at the given common mode, from the lead cycle on
+    assert "vinp1 inp1_s 0 pwl(0 0.90000)" in deck and "vinp2 inp2_s 0 pwl(0 0.87340)" in deck
+    assert "@vinp1[pwl] = [ 0 0.75000 100n 0.75000" in deck
+    assert "@vinn2[pwl] = [ 0 1.02340 100n 1.02340" in deck
+    assert "let level = 0.87340 + $mid3 / 2" in deck and "let level = 0.90000 - $mid0 / 2" in deck
 
 
 @pytest.mark.parametrize("damage", ["missing sweep", "garbled sweep", "missing figure", "garbled figure",
                                     "nan figure", "repeated figure", "unfinished log", "error in log",
-                                    "missing ramp", "stuck comparator", "negative capacitor", "output not held"])
+                                    "missing search", "stuck comparator", "negative capacitor", "output not held"])
 def test_damaged_run_fails(tmp_path, damage):
     run = fake_run(tmp_path)
     core = run / "core.log"
@@ -94,12 +115,10 @@ def test_damaged_run_fails(tmp_path, damage):
         core.write_text(core.read_text().replace("blocks: done", ""))
     elif damage == "error in log":
         core.write_text("Error: unknown subckt: sinpa_core\n" + core.read_text())
-    elif damage == "missing ramp":
-        (run / "ramp.txt").unlink()
+    elif damage == "missing search":
+        (run / "search.log").unlink()
     elif damage == "stuck comparator":
-        data = np.loadtxt(run / "ramp.txt")
-        data[:, 7] = 0.0
-        np.savetxt(run / "ramp.txt", data)
+        write_search(run / "search.log", dict(THRESHOLDS, hi2=1.0))
     elif damage == "negative capacitor":
         core.write_text(core.read_text().replace("cs1_p = ", "cs1_p = -"))
     else:
