@@ -575,3 +575,23 @@ Model's thresholds taken from bare schematic comparators
    step, brought it to 93 s with the same thresholds within 0.01 mV and the same SNDR figures to 0.001 dB
    (`signoff sim signoff/sinpa.toml model --corner tt --samples 0`, both ways). model_gain's settled deck
    included the sub-ADC's schematic itself, and now takes its extraction from the sign-off.
+
+Model's stage 2 thresholds taken at stage 1's input common mode
+   The model's threshold ramp drove both extracted sub-ADCs at 0.9 V, although stage 2's sub-ADC sees the
+   amplifier's output common mode (see "Stage 2's thresholds taken at stage 1's input common mode"). The
+   search deck now drives sub-ADC 1 at vcm and sub-ADC 2 at the output common mode that the same sample's
+   stage 1 sweep gives at zero output, printed as subadc2_cm_v. That deck holds the output common mode with
+   its own servo on v(vcm), so the figure reads 0.9013 to 0.9028 V in the nominal and first two mismatch
+   samples at tt and ss_cold, and it follows the amplifier's target only once that servo does.
+
+Model sample dominated by the threshold ramp
+   One model sample took 90 CPU seconds at tt, of which the ramp deck took 56 s for 29 cycles with two
+   extracted sub-ADCs, against 7 s for the core deck. The cost is in the latch and encoder edges of each
+   cycle: a 10 ns step ceiling cut the ramp by only 10%, and moved a threshold by a whole 6 mV step. A
+   bisection of each threshold magnitude between 102 and 294 mV replaced the ramp. Six runs of three
+   cycles (-0.3 V, the lower and the upper test level) leave a 3 mV bracket, half the ramp's step, with
+   both sub-ADCs searched in the same runs, so the deck takes 25 s. With the same seeds the nominal and
+   first two mismatch samples took 90 to 58 s a sample at tt and 77 to 51 s at ss_cold
+   (`signoff sim signoff/sinpa.toml model --corner C --samples 2 -j 1`, both ways on the same machine).
+   The thresholds moved by at most 5.1 mV, within the old ramp's 6 mV step, the weights were unchanged
+   and both SNDR figures moved by at most 0.03 dB.
