@@ -263,14 +263,14 @@ set num_threads=1
 * halve each threshold's bracket in turn, both sub-ADCs in the same runs
 * Each run holds -0.3 V, the lower and then the upper test level for a cycle each, so every comparator
 * decides from a cycle that it decided low, as on a rising ramp.
-set low0 = {low}
-set high0 = {high}
-set low1 = {low_upper}
-set high1 = {high_upper}
-set low2 = {low}
-set high2 = {high}
-set low3 = {low_upper}
-set high3 = {high_upper}
+set low0 = {lower_low}
+set high0 = {lower_high}
+set low1 = {upper_low}
+set high1 = {upper_high}
+set low2 = {lower_low}
+set high2 = {lower_high}
+set low3 = {upper_low}
+set high3 = {upper_high}
 set step = 1
 repeat {halvings}
   let middle = ($low0 + $high0) / 2
@@ -506,9 +506,9 @@ def search_thresholds(header, netlist, directory, stage2_cm, reuse=False):
         starts[f"start{stage}_p"] = f"{common + LEAD_LEVEL / 2:.5f}"
         starts[f"start{stage}_n"] = f"{common - LEAD_LEVEL / 2:.5f}"
     deck = SEARCH_DECK.format(header=header, netlist=netlist, cm1=f"{VCM:.5f}", cm2=f"{stage2_cm:.5f}",
-                              low=f"{-SEARCH_OUTER:g}", high=f"{-SEARCH_INNER:g}", low_upper=f"{SEARCH_INNER:g}",
-                              high_upper=f"{SEARCH_OUTER:g}",
-                              halvings=SEARCH_HALVINGS, **starts)
+                              lower_low=f"{-SEARCH_OUTER:g}", lower_high=f"{-SEARCH_INNER:g}",
+                              upper_low=f"{SEARCH_INNER:g}", upper_high=f"{SEARCH_OUTER:g}", halvings=SEARCH_HALVINGS,
+                              **starts)
     text = run_ngspice(deck, directory, "search", reuse)
     result = []
     for stage in (1, 2):
