@@ -248,9 +248,21 @@ Stage 2's thresholds taken at stage 1's input common mode
    0.80 and 0.90 V, and by about 25 and 40 mV above 0.90 V. The subadc bench now searches stage 2's
    thresholds at both ends of the output common-mode band (the stage2_cm and stage2_cm_spread parameters,
    0.80 and 0.93 V), on the same sub-ADC after the ramp, and prints the worse end of each threshold as
-   thr2_hi_mv and thr2_lo_mv. Those rows fail at the low end of that band. With the mismatch spread of
-   the 30-sample rows (about 18 mV to the worst sample), stage 2's input common mode must stay within
-   roughly 0.88 to 0.93 V, unless stage 2's ladder is made to follow the output common mode.
+   thr2_hi_mv and thr2_lo_mv. Those rows fail at the low end of that band.
+
+   With the band set to 0.87 to 0.93 V, 30 mismatch samples on a copy of the bench that runs the search
+   alone gave these thresholds (lower / upper, mV, sigma 9 to 10 mV):
+
+   ==========  ==================================  ==================================
+   corner      0.87 V                              0.93 V
+   ==========  ==================================  ==================================
+   tt          -184.5 to -142.5 / 142.5 to 181.5   -163.5 to -124.5 / 124.5 to 160.5
+   ss_cold     -187.5 to -145.5 / 148.5 to 184.5   -160.5 to -121.5 / 124.5 to 157.5
+   ==========  ==================================  ==================================
+
+   One or two samples at tt and four at ss_cold fall outside the window at 0.87 V, while 0.93 V keeps
+   1.5 mV at ss_cold. Stage 2's input common mode must therefore stay within about 0.885 to 0.93 V,
+   unless stage 2's ladder is made to follow the amplifier's output common mode.
 
 Clock generator
 ---------------
