@@ -260,7 +260,7 @@ Stage 2's thresholds taken at stage 1's input common mode
    ss_cold     -187.5 to -145.5 / 148.5 to 184.5   -160.5 to -121.5 / 124.5 to 157.5
    ==========  ==================================  ==================================
 
-   One or two samples at tt and four at ss_cold fall outside the window at 0.87 V, while 0.93 V keeps
+   Two samples at tt and four at ss_cold fall outside the window at 0.87 V, while 0.93 V keeps
    1.5 mV at ss_cold. Stage 2's input common mode must therefore stay within about 0.885 to 0.93 V,
    unless stage 2's ladder is made to follow the amplifier's output common mode.
 
