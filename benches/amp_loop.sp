@@ -125,14 +125,30 @@ csva sva 0 1
 csvb svb 0 1
 csvta svta 0 1
 csvtb svtb 0 1
-bsumpa sumpa 0 v = v(vcmi) + v(sva)/2
-bsumna sumna 0 v = v(vcmi) - v(sva)/2
-bsumpb sumpb 0 v = v(vcmi) + v(svb)/2
-bsumnb sumnb 0 v = v(vcmi) - v(svb)/2
-bsumpta sumpta 0 v = v(vcmi) + v(svta)/2
-bsumnta sumnta 0 v = v(vcmi) - v(svta)/2
-bsumptb sumptb 0 v = v(vcmi) + v(svtb)/2
-bsumntb sumntb 0 v = v(vcmi) - v(svtb)/2
+* summing-node CM of the amplifying phase
+* Bottom-plate sampling moves each summing node away from vcmi by its feedback factor times the output
+* CM's distance from vcm, with opposite signs for the two stages, so the servo holds that CM. It is
+* filtered like the differential servo and so leaves every AC figure as it is.
+bcm1a cm1a_raw 0 v = v(vcmi) + 0.43*((v(outpa) + v(outna))/2 - v(vcm))
+bcm2b cm2b_raw 0 v = v(vcmi) + 0.38*(v(vcm) - (v(outpb) + v(outnb))/2)
+bcm1ta cm1ta_raw 0 v = v(vcmi) + 0.43*((v(outpta) + v(outnta))/2 - v(vcm))
+bcm2tb cm2tb_raw 0 v = v(vcmi) + 0.38*(v(vcm) - (v(outptb) + v(outntb))/2)
+rcm1a cm1a_raw cm1a 1G
+rcm2b cm2b_raw cm2b 1G
+rcm1ta cm1ta_raw cm1ta 1G
+rcm2tb cm2tb_raw cm2tb 1G
+ccm1a cm1a 0 1
+ccm2b cm2b 0 1
+ccm1ta cm1ta 0 1
+ccm2tb cm2tb 0 1
+bsumpa sumpa 0 v = v(cm1a) + v(sva)/2
+bsumna sumna 0 v = v(cm1a) - v(sva)/2
+bsumpb sumpb 0 v = v(cm2b) + v(svb)/2
+bsumnb sumnb 0 v = v(cm2b) - v(svb)/2
+bsumpta sumpta 0 v = v(cm1ta) + v(svta)/2
+bsumnta sumnta 0 v = v(cm1ta) - v(svta)/2
+bsumptb sumptb 0 v = v(cm2tb) + v(svtb)/2
+bsumntb sumntb 0 v = v(cm2tb) - v(svtb)/2
 rsum1p xa.sum1p sumpa 1G
 rsum1n xa.sum1n sumna 1G
 rsum2p xb.sum2p sumpb 1G
@@ -283,6 +299,12 @@ let vsum1_cm = (v(xa.sum1p) + v(xa.sum1n))/2
 let vsum2_cm = (v(xb.sum2p) + v(xb.sum2n))/2
 let vfirst_cm1 = (v(xta.xamp.firstp) + v(xta.xamp.firstn))/2
 let vfirst_cm2 = (v(xtb.xamp.firstp) + v(xtb.xamp.firstn))/2
+let vbk1 = v(xta.xamp.vbk)
+let vbk2 = v(xtb.xamp.vbk)
+let vcmg1 = v(cmga)
+let vcmg2 = v(cmgb)
+let replica_drain1 = v(xta.xamp.vbk)
+let replica_drain2 = v(xtb.xamp.vbk)
 let vtail1 = v(xta.xamp.tail)
 let vtail2 = v(xtb.xamp.tail)
 let offset1_mv = 1000*(v(xa.sum1p) - v(xa.sum1n))
@@ -297,6 +319,12 @@ echo "vout_cm1 = $&vout_cm1"
 echo "vout_cm2 = $&vout_cm2"
 echo "vfirst_cm1 = $&vfirst_cm1"
 echo "vfirst_cm2 = $&vfirst_cm2"
+echo "vbk1 = $&vbk1"
+echo "vbk2 = $&vbk2"
+echo "vcmg1 = $&vcmg1"
+echo "vcmg2 = $&vcmg2"
+echo "replica_drain1 = $&replica_drain1"
+echo "replica_drain2 = $&replica_drain2"
 echo "vtail1 = $&vtail1"
 echo "vtail2 = $&vtail2"
 echo "offset1_mv = $&offset1_mv"
