@@ -119,8 +119,8 @@ echo "noise: temperature $tk K"
 destroy all
 
 * candidate contributors by model
-set amp_n = ( xmbias xmtail xmtc xmbtc xmsel1 xmsel2 xm1p xm1n xm2p xm2n xmcn xmcp xmbpn xmbkd xmbnc xmbpcn xmsd xmsm xmkp xmkn xsa1n xsa2n xsa3n xsa4n xsa5n xsa6n xsb1n xsb2n xsb3n xsb4n xsb5n xsb6n )
-set amp_p = ( xmbtcp xmpcn xmpcp xmlfn xmlfp xmlcn xmlcp xmbp xmbkp xmbncp xmbpc xmsn xmsp xmcmf xmop xmon xsa1p xsa2p xsa3p xsa4p xsa5p xsa6p xsb1p xsb2p xsb3p xsb4p xsb5p xsb6p )
+set amp_n = ( xmbias xmtail xmtc xmbtc xmsel1 xmsel2 xm1p xm1n xm2p xm2n xmcn xmcp xmbpn xmrk xmbnc xmbpcn xmsd xmsm xmkp xmkn xsa1n xsa2n xsa3n xsa4n xsa5n xsa6n xsb1n xsb2n xsb3n xsb4n xsb5n xsb6n )
+set amp_p = ( xmbtcp xmpcn xmpcp xmlfn xmlfp xmlcn xmlcp xmbp xmrn xmrp xmbncp xmbpc xmsn xmsp xmcmf xmop xmon xsa1p xsa2p xsa3p xsa4p xsa5p xsa6p xsb1p xsb2p xsb3p xsb4p xsb5p xsb6p )
 set mdac_n = ( xszpn xsznn xsisp_n xsifp_n xsisn_n xsifn_n xsfp_n xsfn_n xsdpp_n xsdzp_n xsdmp_n xsdpn_n xsdzn_n xsdmn_n )
 set mdac_p = ( xszpp xsznp xsisp_p xsifp_p xsisn_p xsifn_p xsfp_p xsfn_p xsdpp_p xsdzp_p xsdmp_p xsdpn_p xsdzn_p xsdmn_p )
 * The bias generators are their extraction, whose devices carry the extractor's numbers, so they are

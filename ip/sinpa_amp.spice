@@ -34,9 +34,12 @@ xm2n xp sum2n src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 xmcn firstn vbnc xn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcp firstp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* PMOS cascodes: gm/ID 10, L 0.5
-xmpcn firstn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xmpcp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* PMOS cascodes, L 1
+* At ff, 85 C and 1.62 V the output PMOS touches triode at the top of the swing, so the first stage
+* carries the gain there: L 1 gave 5 dB more than L 0.5. W 200 keeps their VSG low, which leaves the
+* loads in saturation at ss_cold and ff_hot.
+xmpcn firstn vbpc loadn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xmpcp firstp vbpc loadp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 
 * PMOS loads, gm/ID 8, L 0.5: one fixed unit on vbp and four units on the first-stage CM control.
 * The second-stage current is 20 x (100 uA - fixed part) / 4, so the fixed part is kept small:
@@ -50,14 +53,13 @@ xmlcp loadp cmfl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=29.2 l=0.5 nf=4 ad=4.23 a
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
 xmbpn vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* SC CMFB reference: 20 uA into a diode of 1/16 of the sinks.
-* Take it from its own diode, not from sense: sense collapses while an input pair is starved,
-* and a refresh from it can then hold the output CM far from vcm after power-up.
-* Its mirrors see other drain voltages than the output branch, so at 1/20 the sinks ran 5% to 65% above
-* the output current and the output CM sat up to 107 mV low at ff_hot. At 1/16 the error is split
-* between ss_cold (output CM high) and ff_hot (low).
-xmbkp vbk vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.3 l=0.5 ad=2.12 as=2.12 pd=15.18 ps=15.18
-xmbkd vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.75 as=0.75 pd=5.78 ps=5.78
+* SC CMFB reference: a replica of the output branch at 1/20
+* Replicas of the output PMOS (1/40 a side) feed a sink replica, so vbk follows the sink VGS at the
+* sink's own current over the corners. The replica runs at 1.3 times the sinks' current density, which
+* sets the output CM about 40 mV below vcm (0.86 V) and gives the output PMOS room at 1.62 V.
+xmrn vbk firstn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xmrp vbk firstp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xmrk vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
 * NMOS cascode bias: a long diode at 10 uA sits about one overdrive of 0.5 V above the cascode VGS,
 * so the bias tracks the LVT threshold. L 2.2 leaves the input pair 40 mV above its VDSAT at ss_cold.

@@ -33,8 +33,8 @@ SPLIT = {"xamp.xmop": 2, "xamp.xmon": 2}
 
 def fingers(name, w, l, nf):
     # Keep the schematic's fingers, and a single finger up to 7.5 um: the mirrors and replicas
-    # match by finger width (xmop to xmsn, xmkp to xmsd), and narrow-width effects would break
-    # their ratios. Wider single devices and short switches are split freely.
+    # match by finger width (xmop to xmsn and xmrn, xmkp to xmsd), and narrow-width effects would
+    # break their ratios. Wider single devices and short switches are split freely.
     if nf > 1:
         parts, count = SPLIT.get(name, 1), nf // SPLIT.get(name, 1)
     elif l < 0.3:
@@ -111,7 +111,7 @@ def floorplan(parts, quad):
 
     # list the rows from the bottom, each split into the sections S1, C1, A, C2 and S2 from the left
     rows = [
-        {"A": amp("xmtail", "xmbias", "xmbpn", "xmbpcn", "xmbnc", "xmbkd", "xmbtc")},
+        {"A": amp("xmtail", "xmbias", "xmbpn", "xmbpcn", "xmbnc", "xmrk", "xmbtc")},
         {"C1": caps(mdac1[0]), "A": amp("xmtc", "xmsel1", "xmsel2", "xmsd", "xmsm")},
         {"C1": caps(mdac1[1]), "S1": m1("xsisp_n", "xsisp_p"),
          "A": m1("xszpn", "xszpp") + quad_rows[0] + m2("xszpn", "xszpp"), "C2": caps(mdac2[0])},
@@ -128,7 +128,7 @@ def floorplan(parts, quad):
          "A": amp("xmpcn", "xmpcp", "xmbpc", "xmbncp", "xmbtcp"),
          "S2": m2("xsdpp_n", "xsdpp_p", "xsdzp_n", "xsdzp_p", "xsdmp_n", "xsdmp_p")},
         {"S1": m1("xsdpn_n", "xsdpn_p", "xsdzn_n", "xsdzn_p", "xsdmn_n", "xsdmn_p"),
-         "A": amp("xmlfn", "xmlcn", "xmlcp", "xmlfp", "xmbp", "xmbkp", "xmcmf", "xmsn", "xmsp"),
+         "A": amp("xmlfn", "xmlcn", "xmlcp", "xmlfp", "xmbp", "xmcmf", "xmsn", "xmsp", "xmrn", "xmrp"),
          "S2": m2("xsdpn_n", "xsdpn_p", "xsdzn_n", "xsdzn_p", "xsdmn_n", "xsdmn_p")},
         {"A": amp("xmkn", "xmkp")},
         {"S1": m1("xsfp_n", "xsfp_p", "xsfn_n", "xsfn_p"),
