@@ -197,6 +197,8 @@ set pmos = ( xmpcn xmpcp xmlfn xmlfp xmlcn xmlcp xmop xmon )
 set gain1 = 1e9
 set gain2 = 1e9
 set held = 1
+setplot const
+let stack = vector(32)*0 + 1e9
 set levels = ( -0.6 0.6 0 )
 foreach level $levels
   echo "amp_loop: output held at $level V differential"
@@ -229,6 +231,8 @@ foreach level $levels
     echo "amp_loop: stage $stage at $level V, xmsel$stage drop $&switch_mv mV"
     let worst = 1e9
     set worstname = none
+    let start_index = 16*($stage - 1)
+    set k = "$&start_index"
     foreach dev $nlist
       let margin = @m.{$copy}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$copy}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       let margin_mv = 1000*margin
@@ -237,6 +241,11 @@ foreach level $levels
         let worst = margin
         set worstname = $dev
       end
+      if margin_mv < const.stack[$k]
+        let const.stack[$k] = margin_mv
+      end
+      let next = $k + 1
+      set k = "$&next"
     end
     foreach dev $pmos
       let margin = @m.{$copy}.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.{$copy}.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -246,6 +255,11 @@ foreach level $levels
         let worst = margin
         set worstname = $dev
       end
+      if margin_mv < const.stack[$k]
+        let const.stack[$k] = margin_mv
+      end
+      let next = $k + 1
+      set k = "$&next"
     end
     let worst_mv = 1000*worst
     if $level = -0.6
@@ -288,6 +302,22 @@ foreach level $levels
   destroy all
 end
 
+* Print each device's smallest margin over the three levels.
+set k = 0
+foreach stage 1 2
+  if $stage = 1
+    set nlist = ( $nmos1 )
+  else
+    set nlist = ( $nmos2 )
+  end
+  foreach dev $nlist $pmos
+    let shown = const.stack[$k]
+    echo "stack{$stage}_{$dev}_mv = $&shown"
+    let next = $k + 1
+    set k = "$&next"
+  end
+end
+
 * Report the operating point at zero output.
 op
 let resa = v(cmoa) - v(xta.xamp.vbk) - (v(outpa) + v(outna))/2 + v(vcm)
@@ -303,8 +333,6 @@ let vbk1 = v(xta.xamp.vbk)
 let vbk2 = v(xtb.xamp.vbk)
 let vcmg1 = v(cmga)
 let vcmg2 = v(cmgb)
-let replica_drain1 = v(xta.xamp.vbk)
-let replica_drain2 = v(xtb.xamp.vbk)
 let vtail1 = v(xta.xamp.tail)
 let vtail2 = v(xtb.xamp.tail)
 let offset1_mv = 1000*(v(xa.sum1p) - v(xa.sum1n))
@@ -323,8 +351,6 @@ echo "vbk1 = $&vbk1"
 echo "vbk2 = $&vbk2"
 echo "vcmg1 = $&vcmg1"
 echo "vcmg2 = $&vcmg2"
-echo "replica_drain1 = $&replica_drain1"
-echo "replica_drain2 = $&replica_drain2"
 echo "vtail1 = $&vtail1"
 echo "vtail2 = $&vtail2"
 echo "offset1_mv = $&offset1_mv"
