@@ -80,13 +80,29 @@ Stage 1 memory of 0.60 mV at ss_hot
    and 0.40 mV on the extracted core. A wider output stage (0.33 mV) would have taken the PMOS loads' last
    42 mV at ff_hot, and longer cascodes raised the drains without helping.
 
-Gain of 59.99 dB at ff, 85 C, 1.62 V
-   This crossing of the specification's ranges lies outside the sign-off corners. A signal-path device is
-   6 mV into triode at +-0.6 V output there, and stage 2's lowest gain was 59.99 dB on the schematic. With
-   the SC CMFB reference at 1/16 of the sinks (see "Output common mode 107 mV low at ff_hot on the
-   extraction") the output common mode sits at 0.878 V there, the output PMOS is 31 mV into triode at
-   -0.6 V, and the lowest gains are 59.50 dB (stage 1) and 59.44 dB (stage 2). The row stands in the
-   pending list, not mended yet.
+Gain of 59.5 dB at ff, 85 C, 1.62 V
+   This crossing of the specification's ranges lies outside the sign-off corners. With the output common
+   mode at 0.878 V, the output PMOS (gm/ID 5, VDSAT about 0.45 V) was 31 mV into triode at -0.6 V output,
+   and the lowest gains were 59.50 dB (stage 1) and 59.44 dB (stage 2) on the schematic. A lower output
+   common mode alone was not enough: at 0.844 V the output PMOS kept 4 mV above VDSAT, but stage 2 still
+   read 59.8 dB, because the device's output conductance rises well before VDS reaches VDSAT. Two changes
+   mend it. The SC CMFB reference now holds the output common mode at 0.86 V (see "Output common mode
+   drifting 90 mV over the corners"), and the PMOS cascodes are L 1 um instead of 0.5 um, which added about
+   5 dB of first-stage gain at the crossing.
+
+Loads in triode with the longer PMOS cascodes
+   At L 1 um and W 100 um the PMOS cascodes left the loads 40 mV into triode at the crossing and the gain
+   fell again. A narrower cascode needs more VSG, which raises its source and takes VSD from the load below
+   it. At W 200 um the loads keep 18 mV or more at the crossing and 43 mV or more at ss_cold, and the
+   cascodes keep more than 100 mV.
+
+Stack margins read with the summing nodes at vcmi
+   amp_loop held both summing nodes at vcmi, so its margins left out the common-mode shift of
+   bottom-plate sampling. In the amplifying phase each summing node moves by its feedback factor times the
+   output common mode's distance from vcm, stage 1's by 0.43 (vocm - vcm) and stage 2's by 0.38
+   (vcm - vocm). The servo now holds each summing node at that level. With the output common mode 40 mV
+   below vcm, stage 1's tail cascode at ff_hot and stage 2's input pair at ss_cold are the devices that it
+   squeezes.
 
 Stage 2 memory read through stage 1
    Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
@@ -324,6 +340,19 @@ Output common mode 107 mV low at ff_hot on the extraction
    2 uA floor on sense cured ff_cold only. The reference diode is now 1/16 of the sinks (W 2.6 um), which
    splits the remaining error between the slow and fast corners. On the extracted core the memory bench reads
    an output common mode of 0.916 V at ss_cold, 0.878 V at tt and 0.835 V at ff_hot.
+   The replica reference of "Output common mode drifting 90 mV over the corners" has since replaced it.
+
+Output common mode drifting 90 mV over the corners
+   With the 1/16 diode as its reference, the SC CMFB set the output common mode only through the mismatch
+   of that diode's mirrors against the output branch, and it drifted from 0.834 to 0.924 V over the
+   corners. vbk now comes from a replica of the output branch. Two copies of the output PMOS at 1/40, on
+   the first-stage outputs, feed a diode of one sink finger, so the diode carries the sinks' own current
+   with every error of the first-stage CM loop. The diode is W 1.6 um instead of the finger's 2.1 um, and
+   its 1.3 times higher current density sets the output common mode about 40 mV below vcm. Two other
+   forms were tried first. An NMOS follower that was to hold the replica's drain at the output common mode
+   put it at 1.27 V, because of its VGS with body effect, and the output common mode read 0.91 to 0.93 V.
+   A 10 uA floor from vbp beside the replica spread the output common mode over 48 mV (0.810 V at ff_hot,
+   0.858 V at ss_cold), because the floor brings back the mirror errors that the replica removes.
 
 Drawn core
 ----------
