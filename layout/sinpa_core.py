@@ -28,7 +28,7 @@ def apart(a, b):
 
 # Choose the fingers of each drawn device
 
-SPLIT = {"xamp.xmop": 2, "xamp.xmon": 2}
+SPLIT = {"xamp.xmop": 2, "xamp.xmon": 2, "xamp.xmpcn": 2, "xamp.xmpcp": 2}
 
 
 def fingers(name, w, l, nf):
@@ -37,6 +37,9 @@ def fingers(name, w, l, nf):
     # break their ratios. Wider single devices and short switches are split freely.
     if nf > 1:
         parts, count = SPLIT.get(name, 1), nf // SPLIT.get(name, 1)
+    elif name in SPLIT:
+        parts = SPLIT[name]
+        count = 2 * math.ceil(w / parts / 9.0 - 1e-9)
     elif l < 0.3:
         parts, count = math.ceil(w / 4.0 - 1e-9), 1
     elif w <= 7.5 or name in ("xamp.xmbias", "xamp.xmbpn", "xamp.xmbpcn"):
@@ -124,8 +127,10 @@ def floorplan(parts, quad):
         {"C1": caps(mdac1[5]), "S1": m1("xidpn", "xidpp", "xidmn", "xidmp", "xidzn", "xidzp"),
          "A": amp("xmcn", "xmcp", "xccn", "xccp"),
          "S2": m2("xidpn", "xidpp", "xidmn", "xidmp", "xidzn", "xidzp")},
+        # the long PMOS cascodes take two rows, so that the core keeps its width
+        {"A": ["xamp.xmpcn#1", "xamp.xmpcp#1"]},
         {"S1": m1("xsdpp_n", "xsdpp_p", "xsdzp_n", "xsdzp_p", "xsdmp_n", "xsdmp_p"),
-         "A": amp("xmpcn", "xmpcp", "xmbpc", "xmbncp", "xmbtcp"),
+         "A": ["xamp.xmpcn#0", "xamp.xmpcp#0"] + amp("xmbpc", "xmbncp", "xmbtcp"),
          "S2": m2("xsdpp_n", "xsdpp_p", "xsdzp_n", "xsdzp_p", "xsdmp_n", "xsdmp_p")},
         {"S1": m1("xsdpn_n", "xsdpn_p", "xsdzn_n", "xsdzn_p", "xsdmn_n", "xsdmn_p"),
          "A": amp("xmlfn", "xmlcn", "xmlcp", "xmlfp", "xmbp", "xmcmf", "xmsn", "xmsp", "xmrn", "xmrp"),
