@@ -88,11 +88,12 @@ Gain of 59.5 dB at ff, 85 C, 1.62 V
    read 59.8 dB, because the device's output conductance rises well before VDS reaches VDSAT. Two changes
    mend it. The SC CMFB reference now holds the output common mode at 0.86 V (see "Output common mode
    drifting 90 mV over the corners"), and the PMOS cascodes are L 1 um instead of 0.5 um, which added about
-   5 dB of first-stage gain at the crossing.
+   5 dB of first-stage gain at the crossing. The lowest gains there are now 64.55 dB and 64.01 dB on the
+   extracted core, with the output PMOS 25 mV into triode at +-0.6 V output.
 
 Loads in triode with the longer PMOS cascodes
-   At L 1 um and W 100 um the PMOS cascodes left the loads 40 mV into triode at the crossing and the gain
-   fell again. A narrower cascode needs more VSG, which raises its source and takes VSD from the load below
+   At L 1 um and W 100 um the PMOS cascodes left the loads 40 mV into triode at the crossing. A narrower
+   cascode needs more VSG, which raises its source and takes VSD from the load below
    it. At W 200 um the loads keep 18 mV or more at the crossing and 43 mV or more at ss_cold, and the
    cascodes keep more than 100 mV.
 
@@ -101,8 +102,8 @@ Stack margins read with the summing nodes at vcmi
    bottom-plate sampling. In the amplifying phase each summing node moves by its feedback factor times the
    output common mode's distance from vcm, stage 1's by 0.43 (vocm - vcm) and stage 2's by 0.38
    (vcm - vocm). The servo now holds each summing node at that level. With the output common mode 40 mV
-   below vcm, stage 1's tail cascode at ff_hot and stage 2's input pair at ss_cold are the devices that it
-   squeezes.
+   below vcm, stage 1's tail cascode at ff_hot (3 mV above VDSAT) and stage 2's input pair at ss_cold
+   (33 mV) are the devices that it squeezes.
 
 Stage 2 memory read through stage 1
    Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
@@ -354,8 +355,27 @@ Output common mode drifting 90 mV over the corners
    A 10 uA floor from vbp beside the replica spread the output common mode over 48 mV (0.810 V at ff_hot,
    0.858 V at ss_cold), because the floor brings back the mirror errors that the replica removes.
 
+Power-up with the replica reference
+   The replica takes its current from the first-stage outputs, as the sense node did when a reference
+   taken from it held the output common mode at 1.3 to 1.4 V after a supply ramp (see "Output common mode
+   107 mV low at ff_hot on the extraction"). A copy of the settle testbench with a 0.5 us supply ramp and
+   15 clock periods, on the extracted blocks, came up at ff_cold and ff_hot. At ff_hot the output common
+   mode fell from 1.18 V at the end of the ramp to its steady cycle within 0.5 us, as the 1/16 diode
+   reference did in the same deck.
+
+Output common mode lower in the transient than in the held phases
+   amp_loop reads the output common mode at 0.856 to 0.864 V over the corners and crossings, but the
+   memory bench reads it at the end of ph1 at 0.826 V at ff_hot, 0.838 V at tt and 0.849 V at ss_cold.
+   The replica holds the spread over the corners to about 25 mV in the transient (84 mV with the 1/16
+   diode), while the level sits 10 to 30 mV lower than in the held phases. The cause has not been found
+   yet.
+
 Drawn core
 ----------
+
+Core wider with the long PMOS cascodes
+   Drawn in one row, the PMOS cascodes of W 200 um and L 1 um made the core 295.7 um wide instead of
+   234.3 um. Each is now drawn in two parts on two rows, and the core is 239.0 x 253.1 um.
 
 Off-grid finger widths
    The first finger rule gave widths such as 3.333 um, off Magic's 5 nm grid. Finger widths are rounded to
