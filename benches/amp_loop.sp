@@ -125,14 +125,30 @@ csva sva 0 1
 csvb svb 0 1
 csvta svta 0 1
 csvtb svtb 0 1
-bsumpa sumpa 0 v = v(vcmi) + v(sva)/2
-bsumna sumna 0 v = v(vcmi) - v(sva)/2
-bsumpb sumpb 0 v = v(vcmi) + v(svb)/2
-bsumnb sumnb 0 v = v(vcmi) - v(svb)/2
-bsumpta sumpta 0 v = v(vcmi) + v(svta)/2
-bsumnta sumnta 0 v = v(vcmi) - v(svta)/2
-bsumptb sumptb 0 v = v(vcmi) + v(svtb)/2
-bsumntb sumntb 0 v = v(vcmi) - v(svtb)/2
+* summing-node CM of the amplifying phase
+* Bottom-plate sampling moves each summing node away from vcmi by its feedback factor times the output
+* CM's distance from vcm, with opposite signs for the two stages, so the servo holds that CM. It is
+* filtered like the differential servo and so leaves every AC figure as it is.
+bcm1a cm1a_raw 0 v = v(vcmi) + 0.43*((v(outpa) + v(outna))/2 - v(vcm))
+bcm2b cm2b_raw 0 v = v(vcmi) + 0.38*(v(vcm) - (v(outpb) + v(outnb))/2)
+bcm1ta cm1ta_raw 0 v = v(vcmi) + 0.43*((v(outpta) + v(outnta))/2 - v(vcm))
+bcm2tb cm2tb_raw 0 v = v(vcmi) + 0.38*(v(vcm) - (v(outptb) + v(outntb))/2)
+rcm1a cm1a_raw cm1a 1G
+rcm2b cm2b_raw cm2b 1G
+rcm1ta cm1ta_raw cm1ta 1G
+rcm2tb cm2tb_raw cm2tb 1G
+ccm1a cm1a 0 1
+ccm2b cm2b 0 1
+ccm1ta cm1ta 0 1
+ccm2tb cm2tb 0 1
+bsumpa sumpa 0 v = v(cm1a) + v(sva)/2
+bsumna sumna 0 v = v(cm1a) - v(sva)/2
+bsumpb sumpb 0 v = v(cm2b) + v(svb)/2
+bsumnb sumnb 0 v = v(cm2b) - v(svb)/2
+bsumpta sumpta 0 v = v(cm1ta) + v(svta)/2
+bsumnta sumnta 0 v = v(cm1ta) - v(svta)/2
+bsumptb sumptb 0 v = v(cm2tb) + v(svtb)/2
+bsumntb sumntb 0 v = v(cm2tb) - v(svtb)/2
 rsum1p xa.sum1p sumpa 1G
 rsum1n xa.sum1n sumna 1G
 rsum2p xb.sum2p sumpb 1G
@@ -181,6 +197,8 @@ set pmos = ( xmpcn xmpcp xmlfn xmlfp xmlcn xmlcp xmop xmon )
 set gain1 = 1e9
 set gain2 = 1e9
 set held = 1
+setplot const
+let stack = vector(32)*0 + 1e9
 set levels = ( -0.6 0.6 0 )
 foreach level $levels
   echo "amp_loop: output held at $level V differential"
@@ -213,6 +231,8 @@ foreach level $levels
     echo "amp_loop: stage $stage at $level V, xmsel$stage drop $&switch_mv mV"
     let worst = 1e9
     set worstname = none
+    let start_index = 16*($stage - 1)
+    set k = "$&start_index"
     foreach dev $nlist
       let margin = @m.{$copy}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.{$copy}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       let margin_mv = 1000*margin
@@ -221,6 +241,11 @@ foreach level $levels
         let worst = margin
         set worstname = $dev
       end
+      if margin_mv < const.stack[$k]
+        let const.stack[$k] = margin_mv
+      end
+      let next = $k + 1
+      set k = "$&next"
     end
     foreach dev $pmos
       let margin = @m.{$copy}.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.{$copy}.xamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -230,6 +255,11 @@ foreach level $levels
         let worst = margin
         set worstname = $dev
       end
+      if margin_mv < const.stack[$k]
+        let const.stack[$k] = margin_mv
+      end
+      let next = $k + 1
+      set k = "$&next"
     end
     let worst_mv = 1000*worst
     if $level = -0.6
@@ -272,6 +302,22 @@ foreach level $levels
   destroy all
 end
 
+* Print each device's smallest margin over the three levels.
+set k = 0
+foreach stage 1 2
+  if $stage = 1
+    set nlist = ( $nmos1 )
+  else
+    set nlist = ( $nmos2 )
+  end
+  foreach dev $nlist $pmos
+    let shown = const.stack[$k]
+    echo "stack{$stage}_{$dev}_mv = $&shown"
+    let next = $k + 1
+    set k = "$&next"
+  end
+end
+
 * Report the operating point at zero output.
 op
 let resa = v(cmoa) - v(xta.xamp.vbk) - (v(outpa) + v(outna))/2 + v(vcm)
@@ -283,6 +329,10 @@ let vsum1_cm = (v(xa.sum1p) + v(xa.sum1n))/2
 let vsum2_cm = (v(xb.sum2p) + v(xb.sum2n))/2
 let vfirst_cm1 = (v(xta.xamp.firstp) + v(xta.xamp.firstn))/2
 let vfirst_cm2 = (v(xtb.xamp.firstp) + v(xtb.xamp.firstn))/2
+let vbk1 = v(xta.xamp.vbk)
+let vbk2 = v(xtb.xamp.vbk)
+let vcmg1 = v(cmga)
+let vcmg2 = v(cmgb)
 let vtail1 = v(xta.xamp.tail)
 let vtail2 = v(xtb.xamp.tail)
 let offset1_mv = 1000*(v(xa.sum1p) - v(xa.sum1n))
@@ -297,6 +347,10 @@ echo "vout_cm1 = $&vout_cm1"
 echo "vout_cm2 = $&vout_cm2"
 echo "vfirst_cm1 = $&vfirst_cm1"
 echo "vfirst_cm2 = $&vfirst_cm2"
+echo "vbk1 = $&vbk1"
+echo "vbk2 = $&vbk2"
+echo "vcmg1 = $&vcmg1"
+echo "vcmg2 = $&vcmg2"
 echo "vtail1 = $&vtail1"
 echo "vtail2 = $&vtail2"
 echo "offset1_mv = $&offset1_mv"
