@@ -77,22 +77,28 @@ xbottompn bottomn ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 a
 * of +0.45 V just before stage 1 amplifies the zero input. The +0.225 V input leaves a stage 1
 * residue of +0.45 V, which stage 2 amplifies at d2 = +1 before it takes the residue of the zero
 * input. The edges fall in the middle of ph1, while stage 1's sampling switches are open.
+* One idle cycle later the same sequence runs at +0.15 V and +0.3 V, for residues of +-0.6 V.
 vinpa vinpa_source 0 pwl(0 0.9 180n 0.9 180.2n 0.95625 280n 0.95625 280.2n 0.9
-+ 380n 0.9 380.2n 1.0125 480n 1.0125 480.2n 0.9)
++ 380n 0.9 380.2n 1.0125 480n 1.0125 480.2n 0.9
++ 680n 0.9 680.2n 0.975 780n 0.975 780.2n 0.9 880n 0.9 880.2n 1.05 980n 1.05 980.2n 0.9)
 vinna vinna_source 0 pwl(0 0.9 180n 0.9 180.2n 0.84375 280n 0.84375 280.2n 0.9
-+ 380n 0.9 380.2n 0.7875 480n 0.7875 480.2n 0.9)
++ 380n 0.9 380.2n 0.7875 480n 0.7875 480.2n 0.9
++ 680n 0.9 680.2n 0.825 780n 0.825 780.2n 0.9 880n 0.9 880.2n 0.75 980n 0.75 980.2n 0.9)
 vinpb vinpb_source 0 pwl(0 0.9 180n 0.9 180.2n 0.84375 280n 0.84375 280.2n 0.9
-+ 380n 0.9 380.2n 0.7875 480n 0.7875 480.2n 0.9)
++ 380n 0.9 380.2n 0.7875 480n 0.7875 480.2n 0.9
++ 680n 0.9 680.2n 0.825 780n 0.825 780.2n 0.9 880n 0.9 880.2n 0.75 980n 0.75 980.2n 0.9)
 vinnb vinnb_source 0 pwl(0 0.9 180n 0.9 180.2n 0.95625 280n 0.95625 280.2n 0.9
-+ 380n 0.9 380.2n 1.0125 480n 1.0125 480.2n 0.9)
++ 380n 0.9 380.2n 1.0125 480n 1.0125 480.2n 0.9
++ 680n 0.9 680.2n 0.975 780n 0.975 780.2n 0.9 880n 0.9 880.2n 1.05 980n 1.05 980.2n 0.9)
 
-* stage 2 codes: 0, except +1 in a and -1 in b for the cycle that amplifies the +-0.45 V residue
+* stage 2 codes: 0, except +1 in a and -1 in b for the cycles that amplify the large residues
 * Changed in the middle of ph1, as the logic does, so that the encoder takes them on the next latch edge.
-vf2on f2on_source 0 pwl(0 0 480n 0 480.2n {vdd} 580n {vdd} 580.2n 0)
+vf2on f2on_source 0 pwl(0 0 480n 0 480.2n {vdd} 580n {vdd} 580.2n 0
++ 980n 0 980.2n {vdd} 1080n {vdd} 1080.2n 0)
 vf2off f2off_source 0 0
 
-* clock, seven periods
-vclk clk 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n 7)
+* clock, twelve periods
+vclk clk 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n 12)
 
 * two channels that differ only in the earlier inputs and the stage 2 code that follows them
 xa vinpa_source vinna_source clk f2on_source f2off_source outpa outna channel
@@ -106,8 +112,8 @@ xb vinpb_source vinnb_source clk f2off_source f2on_source outpb outnb channel
 .control
 set num_threads=1
 save v(xa.vdd) v(outpa) v(outna) v(outpb) v(outnb) v(xa.ph1e) v(xa.ph2e)
-echo "memory: transient, 660 ns"
-tran 0.1n 660n 0 0.5n
+echo "memory: transient, 1160 ns"
+tran 0.1n 1160n 0 0.5n
 let resa = v(outpa) - v(outna)
 let resb = v(outpb) - v(outnb)
 let outcm = (v(outpa) + v(outna) + v(outpb) + v(outnb)) / 4
@@ -122,6 +128,11 @@ meas tran ph1e_4 when v(xa.ph1e)=half fall=1 td=480n
 meas tran ph2e_5 when v(xa.ph2e)=half fall=1 td=530n
 meas tran ph1e_5 when v(xa.ph1e)=half fall=1 td=580n
 meas tran ph2e_6 when v(xa.ph2e)=half fall=1 td=630n
+meas tran ph2e_8 when v(xa.ph2e)=half fall=1 td=830n
+meas tran ph1e_8 when v(xa.ph1e)=half fall=1 td=880n
+meas tran ph1e_9 when v(xa.ph1e)=half fall=1 td=980n
+meas tran ph1e_10 when v(xa.ph1e)=half fall=1 td=1080n
+meas tran ph2e_11 when v(xa.ph2e)=half fall=1 td=1130n
 
 * residues of both channels
 let at_ph1e_2 = ph1e_2 - 0.2n
@@ -131,6 +142,11 @@ let at_ph1e_4 = ph1e_4 - 0.2n
 let at_ph2e_5 = ph2e_5 - 0.2n
 let at_ph1e_5 = ph1e_5 - 0.2n
 let at_ph2e_6 = ph2e_6 - 0.2n
+let at_ph2e_8 = ph2e_8 - 0.2n
+let at_ph1e_8 = ph1e_8 - 0.2n
+let at_ph1e_9 = ph1e_9 - 0.2n
+let at_ph1e_10 = ph1e_10 - 0.2n
+let at_ph2e_11 = ph2e_11 - 0.2n
 meas tran first1_a find resa at=$&at_ph1e_2
 meas tran first1_b find resb at=$&at_ph1e_2
 meas tran lead2_a find resa at=$&at_ph2e_3
@@ -146,30 +162,53 @@ meas tran input2_b find resb at=$&at_ph1e_5
 meas tran res2_a find resa at=$&at_ph2e_6
 meas tran res2_b find resb at=$&at_ph2e_6
 meas tran out_cm find outcm at=$&at_ph1e_3
+meas tran full_lead2_a find resa at=$&at_ph2e_8
+meas tran full_lead2_b find resb at=$&at_ph2e_8
+meas tran full_res1_a find resa at=$&at_ph1e_8
+meas tran full_res1_b find resb at=$&at_ph1e_8
+meas tran full_lead1_a find resa at=$&at_ph1e_9
+meas tran full_lead1_b find resb at=$&at_ph1e_9
+meas tran full_input2_a find resa at=$&at_ph1e_10
+meas tran full_input2_b find resb at=$&at_ph1e_10
+meas tran full_res2_a find resa at=$&at_ph2e_11
+meas tran full_res2_b find resb at=$&at_ph2e_11
 
-* stage 1 after stage 2 residues of +-0.45 V
+* stage 1 after stage 2 residues of +-0.45 V and of +-0.6 V
 let memory1_mv = 1000 * abs(res1_a - res1_b)
+let memory1_full_mv = 1000 * abs(full_res1_a - full_res1_b)
 
-* stage 2 after stage 1 residues of +-0.45 V
+* stage 2 after stage 1 residues of +-0.45 V and of +-0.6 V
 * Stage 2 samples the stage 1 residue, so the one right before its own amplification is its input.
-* The +-0.45 V residues therefore come one conversion earlier, and stage 2 then amplifies the
+* The large residues therefore come one conversion earlier, and stage 2 then amplifies the
 * residue of the common input. That residue differs between a and b by stage 1's own memory,
 * which is taken out at stage 2's nominal gain of 2.
 let input2_diff_mv = 1000 * (input2_a - input2_b)
 let res2_diff_mv = 1000 * (res2_a - res2_b)
 let memory2_mv = abs(res2_diff_mv - 2 * input2_diff_mv)
+let full_input2_diff_mv = 1000 * (full_input2_a - full_input2_b)
+let full_res2_diff_mv = 1000 * (full_res2_a - full_res2_b)
+let memory2_full_mv = abs(full_res2_diff_mv - 2 * full_input2_diff_mv)
 echo "input2_diff_mv = $&input2_diff_mv"
 echo "res2_diff_mv = $&res2_diff_mv"
+echo "full_input2_diff_mv = $&full_input2_diff_mv"
+echo "full_res2_diff_mv = $&full_res2_diff_mv"
 
-* Print the figures only when the leading residues of the two channels lie 0.9 V apart within 40 mV,
-* with an untrimmed offset under 0.1 V, and the output CM is near vcm, because channels that never
-* left a wrong state would agree closely. The offset is common to both channels and cancels.
+* Print the figures only when the leading residues of the two channels lie 0.9 V (1.2 V) apart
+* within 40 mV, with an untrimmed offset under 0.1 V, and the output CM is near vcm, because
+* channels that never left a wrong state would agree closely. The offset is common to both
+* channels and cancels.
 let miss1 = abs((lead2_a - lead2_b)/2 - 0.45)
 let miss2 = abs((lead1_a - lead1_b)/2 - 0.45)
 let miss3 = abs((lead2_a + lead2_b)/2)/5
 let miss4 = abs((lead1_a + lead1_b)/2)/5
+let miss5 = abs((full_lead2_a - full_lead2_b)/2 - 0.6)
+let miss6 = abs((full_lead1_a - full_lead1_b)/2 - 0.6)
+let miss7 = abs((full_lead2_a + full_lead2_b)/2)/5
+let miss8 = abs((full_lead1_a + full_lead1_b)/2)/5
 compose misses values $&miss1 $&miss2 $&miss3 $&miss4
+compose full_misses values $&miss5 $&miss6 $&miss7 $&miss8
 let lead_error = vecmax(misses)
+let full_lead_error = vecmax(full_misses)
 let cm_error = abs(out_cm - 0.9)
 if cm_error < 0.1
   if lead_error < 0.02
@@ -177,6 +216,12 @@ if cm_error < 0.1
     echo "memory2_mv = $&memory2_mv"
   else
     echo "memory: the leading residues are not +-0.45 V apart, no memory figure"
+  end
+  if full_lead_error < 0.02
+    echo "memory1_full_mv = $&memory1_full_mv"
+    echo "memory2_full_mv = $&memory2_full_mv"
+  else
+    echo "memory: the leading residues are not +-0.6 V apart, no full-residue memory figure"
   end
 else
   echo "memory: output CM $&out_cm V is off vcm, no memory figure"
