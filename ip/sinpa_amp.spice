@@ -30,6 +30,14 @@ xm1n xp sum1n src1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 xm2p xn sum2p src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2n xp sum2n src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* stage 1 neutralization, each summing node into the cascode source of the other side
+* Stage 1 freezes its sample while stage 2 still holds its residue on the shared drains. The idle
+* pair sits in weak inversion with its source floating near its drains, so its gate charge follows
+* each drain by about 30 fF per volt, and that charge carried up to 0.6 mV of stage 2's residue
+* into stage 1's next residue. The crossed capacitors cancel it in both phases.
+xcnp sum1p xp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcnn sum1n xn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
 * NMOS cascodes: gm/ID 12, L 0.5, gain 58 at VDS 0.4
 xmcn firstn vbnc xn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcp firstp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

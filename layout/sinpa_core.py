@@ -112,7 +112,7 @@ def floorplan(parts, quad):
     # list the rows from the bottom, each split into the sections S1, C1, A, C2 and S2 from the left
     rows = [
         {"A": amp("xmtail", "xmbias", "xmbpn", "xmbpcn", "xmbnc", "xmbkd", "xmbtc")},
-        {"C1": caps(mdac1[0]), "A": amp("xmtc", "xmsel1", "xmsel2", "xmsd", "xmsm")},
+        {"C1": caps(mdac1[0]), "A": amp("xmtc", "xmsel1", "xmsel2", "xmsd", "xmsm", "xcnp", "xcnn")},
         {"C1": caps(mdac1[1]), "S1": m1("xsisp_n", "xsisp_p"),
          "A": m1("xszpn", "xszpp") + quad_rows[0] + m2("xszpn", "xszpp"), "C2": caps(mdac2[0])},
         {"C1": caps(mdac1[2]), "S1": m1("xsisn_n", "xsisn_p"),
