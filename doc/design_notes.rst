@@ -94,6 +94,25 @@ Stage 2 memory read through stage 1
    difference, which stage 1's own memory leaves. The raw difference of 0.52 mV at ss_cold would have failed
    the row, although stage 2 adds only 1.4 uV of its own.
 
+Stage 1 memory of 0.63 mV at full residue
+   With stage 2 residues of +0.6 V and -0.6 V, the stage 1 residues of the next zero input differed by
+   0.628 mV at ss_hot and 0.192 mV at tt on the extracted core. The shared drains still hold stage 2's
+   residue when stage 1's summing node freezes: at ss_hot they lie 4.1 mV apart between the two cases,
+   because the second stage's gain at that swing is only about 10 and the cascode's about 30. The idle
+   pair's source floats at the drains' level, so the pair sits in weak inversion and its gate charge
+   follows each drain by about 30 fF per volt (29 fF at tt, 31 fF at ss_hot, from the memory and the
+   drain difference). Ideal 31 fF capacitors from each stage 1 summing node to the opposite side's
+   cascode source, added to a copy of the extraction, brought the figure to 0.154 mV at ss_hot and
+   0.002 mV at tt, and 40 fF brought ss_hot to 0.017 mV. The part that is left is already on the
+   summing nodes just after the switch opens and does not follow the drains. The amplifier now holds
+   two crossed MIM capacitors of 3.8 um (31 fF).
+
+Neutralization capacitors beside the compensation capacitors
+   Drawn in the row of the compensation capacitors, the summing-node routes to the new capacitors
+   picked up 0.32 fF from outp and 0.15 fF from outn. The stage 1 memory at full residue rose to
+   0.477 mV at tt instead of falling. The capacitors now sit in the tail row beside the input pairs,
+   where no output net runs, and the extraction shows no coupling from any output net to a summing node.
+
 Ten-point leading-residue check always failed
    compose signs values 1 -1 1 -1 is read by ngspice as the expressions 1-1 and 1-1. Each deviation is now
    its own vector.

@@ -30,11 +30,11 @@ xm1n xp sum1n src1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 xm2p xn sum2p src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2n xp sum2n src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* stage 1 neutralization, each summing node into the cascode source of the other side
-* Stage 1 freezes its sample while stage 2 still holds its residue on the shared drains. The idle
-* pair sits in weak inversion with its source floating near its drains, so its gate charge follows
-* each drain by about 30 fF per volt, and that charge carried up to 0.6 mV of stage 2's residue
-* into stage 1's next residue. The crossed capacitors cancel it in both phases.
+* stage 1 neutralization, each summing node to the other side's cascode source
+* Stage 1 freezes its sample while the shared drains still hold stage 2's residue, and the idle
+* pair, its source floating at the drains' level, takes about 30 fF per volt of gate charge from
+* them. The crossed capacitors take the same charge from the other side, so the difference cancels
+* (0.63 mV of memory at ss_hot without them).
 xcnp sum1p xp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcnn sum1n xn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 

@@ -107,6 +107,7 @@ def floorplan(parts, quad):
         return [c if c else "dummy" for c in grid_row]
 
     # keep the input pairs on one grid beside the summing-node switches
+    # and the stage 1 neutralization capacitors in the tail row, away from every output net
     spacer = ["space:" + n for n in m1("xszpn", "xszpp")]
 
     # list the rows from the bottom, each split into the sections S1, C1, A, C2 and S2 from the left
