@@ -24,10 +24,13 @@ xcfn3 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcfn4 sumn bfn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * summing-node switches to vcmi, opened early by ph2e; kept small for low charge injection
+* The PMOS carries the reset at ss_cold, where the NMOS is barely on at vcmi. Cf's bottom plate
+* leaves the output as ph2 begins and kicks the summing node by about 0.1 V, and at W 2 the node
+* still held 0.16 mV of that kick when it froze (a time constant of 6.5 ns). At W 4 it settles fully.
 xszpn sump ph2e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xszpp sump ph2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xszpp sump ph2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsznn sumn ph2e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsznp sumn ph2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsznp sumn ph2eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input sampling switches in ph2; about 1 kohm at mid-rail, 0.2 ns on 200 fF
 xsisp_n bsp ph2 vinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
