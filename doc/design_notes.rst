@@ -113,6 +113,14 @@ Neutralization capacitors beside the compensation capacitors
    0.477 mV at tt instead of falling. The capacitors now sit in the tail row beside the input pairs,
    where no output net runs, and the extraction shows no coupling from any output net to a summing node.
 
+Stage 1 memory of 0.46 mV at ss_cold
+   With the neutralization capacitors in place, the full-residue figure still read 0.455 mV at ss_cold.
+   As ph2 begins, Cf's bottom plate leaves the output for the input and kicks stage 1's summing node by
+   up to 0.1 V, with the sign of stage 1's previous residue. At ss_cold the NMOS of the summing-node
+   switch is barely on at vcmi, and the PMOS of W 2 um reset the node with a time constant of 6.5 ns,
+   so 0.16 mV of the kick was still on the node when it froze. The PMOS is now W 4 um, which adds
+   about 13 fF of gate load to ph2eb, and the figure reads 0.037 mV at ss_cold.
+
 Ten-point leading-residue check always failed
    compose signs values 1 -1 1 -1 is read by ngspice as the expressions 1-1 and 1-1. Each deviation is now
    its own vector.
