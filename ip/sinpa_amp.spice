@@ -33,8 +33,7 @@ xm2n xp sum2n src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 * stage 1 neutralization, each summing node to the other side's cascode source
 * Stage 1 freezes its sample while the shared drains still hold stage 2's residue, and the idle
 * pair, its source floating at the drains' level, takes about 30 fF per volt of gate charge from
-* them. The crossed capacitors take the same charge from the other side, so the difference cancels
-* (0.63 mV of memory at ss_hot without them).
+* them. The crossed capacitors take the same charge from the other side, so the difference cancels.
 xcnp sum1p xp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xcnn sum1n xn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
