@@ -103,8 +103,8 @@ Stage 1 memory of 0.63 mV at full residue
    follows each drain by about 30 fF per volt (29 fF at tt, 31 fF at ss_hot, from the memory and the
    drain difference). Ideal 31 fF capacitors from each stage 1 summing node to the opposite side's
    cascode source, added to a copy of the extraction, brought the figure to 0.154 mV at ss_hot and
-   0.002 mV at tt, and 40 fF brought ss_hot to 0.017 mV. The part that is left is already on the
-   summing nodes just after the switch opens and does not follow the drains. The amplifier now holds
+   0.002 mV at tt, and 40 fF brought ss_hot to 0.017 mV. The part that is left was already on the
+   summing node when it froze (see "Stage 1 memory of 0.46 mV at ss_cold"). The amplifier now holds
    two crossed MIM capacitors of 3.8 um (31 fF).
 
 Neutralization capacitors beside the compensation capacitors
@@ -119,7 +119,7 @@ Stage 1 memory of 0.46 mV at ss_cold
    up to 0.1 V, with the sign of stage 1's previous residue. At ss_cold the NMOS of the summing-node
    switch is barely on at vcmi, and the PMOS of W 2 um reset the node with a time constant of 6.5 ns,
    so 0.16 mV of the kick was still on the node when it froze. The PMOS is now W 4 um, which adds
-   about 13 fF of gate load to ph2eb, and the figure reads 0.037 mV at ss_cold.
+   about 13 fF of gate load to ph2eb. The figure now reads 0.037 mV at ss_cold and 0.024 mV at ss_hot.
 
 Ten-point leading-residue check always failed
    compose signs values 1 -1 1 -1 is read by ngspice as the expressions 1-1 and 1-1. Each deviation is now
