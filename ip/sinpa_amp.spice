@@ -30,6 +30,13 @@ xm1n xp sum1n src1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 xm2p xn sum2p src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xm2n xp sum2n src2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
+* stage 1 neutralization, each summing node to the other side's cascode source
+* Stage 1 freezes its sample while the shared drains still hold stage 2's residue, and the idle
+* pair, its source floating at the drains' level, takes about 30 fF per volt of gate charge from
+* them. The crossed capacitors take the same charge from the other side, so the difference cancels.
+xcnp sum1p xp sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xcnn sum1n xn sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
 * NMOS cascodes: gm/ID 12, L 0.5, gain 58 at VDS 0.4
 xmcn firstn vbnc xn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmcp firstp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
