@@ -94,19 +94,17 @@ mismatch: all
 	    status=$$?; cat build/mismatch/$$bench.log; [ $$status -eq 0 ] || exit $$status; \
 	done
 
-# each block's shortest bench at the crossings of the specification's ranges
-# amp_loop takes about 3 CPU minutes a corner on the extracted core, so here it runs on the schematic;
-# the extracted core meets the same rows at the five corners of signoff/sinpa.toml.
+# each block's shortest bench at the crossings of the specification's ranges, on the extractions,
+# six runs at a time, each in its own folder
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives
+CROSSING_BENCHES := amp_loop settle memory comparator subadc subadc_timing clkgen bias_startup
 crossings: all
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	    for bench in amp_loop memory comparator subadc subadc_timing clkgen bias_startup; do \
-	        $(SIGNOFF) sim tests/cases/crossings.toml $$bench --corner $$corner --samples 0 \
-	            $$( [ $$bench = amp_loop ] && echo --schematic ) > build/crossings/$$bench.$$corner.log 2>&1; \
-	        echo "$$bench $$corner: exit $$?"; grep '^row' build/crossings/$$bench.$$corner.log; \
-	    done; \
-	done
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	    xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim tests/cases/crossings.toml $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    grep '^row' build/crossings/$$bench.$$corner.log | sed "s/^/$$corner /"; done; done
 
 # model: calibrated SNDR against input frequency from one nominal block run at CORNER
 model-sweep: all

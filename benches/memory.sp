@@ -162,6 +162,7 @@ meas tran input2_b find resb at=$&at_ph1e_5
 meas tran res2_a find resa at=$&at_ph2e_6
 meas tran res2_b find resb at=$&at_ph2e_6
 meas tran out_cm find outcm at=$&at_ph1e_3
+echo "out_cm_v = $&out_cm"
 meas tran full_lead2_a find resa at=$&at_ph2e_8
 meas tran full_lead2_b find resb at=$&at_ph2e_8
 meas tran full_res1_a find resa at=$&at_ph1e_8

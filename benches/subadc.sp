@@ -38,9 +38,9 @@ rinp inps inp 100
 rinn inns inn 100
 
 * Stage 2's sub-ADC takes the amplifier output, so its inputs sit at the amplifier's output common mode
-* while its ladder stays at vcm. Its thresholds are searched at both ends of the band that the output
-* common mode is held in.
-.param stage2_cm=0.865 stage2_cm_spread=0.065
+* while its ladder stays at vcm. Its thresholds are searched at both ends of the band that the memory
+* bench's amp_output_cm row holds the output common mode in.
+.param stage2_cm=0.9 stage2_cm_spread=0.015
 .csparam stage2_cm_low={stage2_cm - stage2_cm_spread}
 .csparam stage2_cm_high={stage2_cm + stage2_cm_spread}
 

@@ -62,11 +62,14 @@ xmbpn vbp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=
 
 * SC CMFB reference: a replica of the output branch at 1/20
 * Replicas of the output PMOS (1/40 a side) feed a sink replica, so vbk follows the sink VGS at the
-* sink's own current over the corners. The replica runs at 1.3 times the sinks' current density, which
-* sets the output CM about 40 mV below vcm (0.86 V) and gives the output PMOS room at 1.62 V.
+* sink's own current over the corners. The diode is W 2.6 um against the sinks' 2.1 um finger, which
+* makes up for its lower VDS (its own VGS) and for the SC CMFB's drop in the amplifying phase, so the
+* output CM sits within 12 mV of vcm at the sub-ADC 2 decision. The gain at 1.62 V, 85 C comes from
+* the L 1 PMOS cascodes, not from a lower output CM, because sub-ADC 2's thresholds move about 50 mV
+* per 100 mV of input CM away from its ladder's vcm.
 xmrn vbk firstn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88
 xmrp vbk firstp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xmrk vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xmrk vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.5 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * NMOS cascode bias: a long diode at 10 uA sits about one overdrive of 0.5 V above the cascode VGS,
 * so the bias tracks the LVT threshold. L 2.2 leaves the input pair 40 mV above its VDSAT at ss_cold.
