@@ -85,11 +85,14 @@ Gain of 59.5 dB at ff, 85 C, 1.62 V
    mode at 0.878 V, the output PMOS (gm/ID 5, VDSAT about 0.45 V) was 31 mV into triode at -0.6 V output,
    and the lowest gains were 59.50 dB (stage 1) and 59.44 dB (stage 2) on the schematic. A lower output
    common mode alone was not enough: at 0.844 V the output PMOS kept 4 mV above VDSAT, but stage 2 still
-   read 59.8 dB, because the device's output conductance rises well before VDS reaches VDSAT. Two changes
-   mend it. The SC CMFB reference now holds the output common mode at 0.86 V (see "Output common mode
-   drifting 90 mV over the corners"), and the PMOS cascodes are L 1 um instead of 0.5 um, which added about
-   5 dB of first-stage gain at the crossing. The lowest gains there are now 64.55 dB and 64.01 dB on the
-   extracted core, with the output PMOS 25 mV into triode at +-0.6 V output.
+   read 59.8 dB, because the device's output conductance rises well before VDS reaches VDSAT. A lower
+   output common mode also moves sub-ADC 2's thresholds (see "Stage 2's thresholds taken at stage 1's
+   input common mode"). The PMOS cascodes are now L 1 um instead of 0.5 um, which adds about 5 dB of
+   first-stage gain, and the output common mode stays at vcm. With a first cut of the replica reference
+   that held the output
+   at 0.86 V the lowest gains at the crossing were 64.55 and 64.01 dB on the extracted core. With the
+   output common mode back at vcm they are 62.97 and 63.02 dB, although the output PMOS then enters
+   triode at +-0.6 V output.
 
 Loads in triode with the longer PMOS cascodes
    At L 1 um and W 100 um the PMOS cascodes left the loads 40 mV into triode at the crossing. A narrower
@@ -103,7 +106,8 @@ Stack margins read with the summing nodes at vcmi
    output common mode's distance from vcm, stage 1's by 0.43 (vocm - vcm) and stage 2's by 0.38
    (vcm - vocm). The servo now holds each summing node at that level. With the output common mode 40 mV
    below vcm, stage 1's tail cascode at ff_hot (3 mV above VDSAT) and stage 2's input pair at ss_cold
-   (33 mV) are the devices that it squeezes.
+   (33 mV) were the devices that it squeezed. With the output common mode at vcm both summing nodes sit
+   near vcmi again.
 
 Stage 2 memory read through stage 1
    Stage 2 samples the stage 1 residue, so the residue just before stage 2 amplifies is its own input. The
@@ -291,8 +295,8 @@ Stage 2's thresholds taken at stage 1's input common mode
    The magnitudes fall by about 45 mV (tt) and 60 mV (ss_cold) per 100 mV of input common mode between
    0.80 and 0.90 V, and by about 25 and 40 mV above 0.90 V. The subadc bench now searches stage 2's
    thresholds at both ends of the output common-mode band (the stage2_cm and stage2_cm_spread parameters,
-   0.80 and 0.93 V), on the same sub-ADC after the ramp, and prints the worse end of each threshold as
-   thr2_hi_mv and thr2_lo_mv. Those rows fail at the low end of that band.
+   first 0.80 and 0.93 V), on the same sub-ADC after the ramp, and prints the worse end of each threshold
+   as thr2_hi_mv and thr2_lo_mv. Those rows failed at the low end of that band.
 
    With the band set to 0.87 to 0.93 V, 30 mismatch samples on a copy of the bench that runs the search
    alone gave these thresholds (lower / upper, mV, sigma 9 to 10 mV):
@@ -306,7 +310,9 @@ Stage 2's thresholds taken at stage 1's input common mode
 
    Two samples at tt and four at ss_cold fall outside the window at 0.87 V, while 0.93 V keeps
    1.5 mV at ss_cold. Stage 2's input common mode must therefore stay within about 0.885 to 0.93 V,
-   unless stage 2's ladder is made to follow the amplifier's output common mode.
+   unless stage 2's ladder is made to follow the amplifier's output common mode. The amplifier now holds
+   its output common mode at vcm, the amp_output_cm row keeps it within 15 mV of vcm at the sub-ADC 2
+   decision, and the subadc bench searches stage 2's thresholds at 0.885 and 0.915 V.
 
 Clock generator
 ---------------
@@ -409,8 +415,9 @@ Output common mode drifting 90 mV over the corners
    of that diode's mirrors against the output branch, and it drifted from 0.834 to 0.924 V over the
    corners. vbk now comes from a replica of the output branch. Two copies of the output PMOS at 1/40, on
    the first-stage outputs, feed a diode of one sink finger, so the diode carries the sinks' own current
-   with every error of the first-stage CM loop. The diode is W 1.6 um instead of the finger's 2.1 um, and
-   its 1.3 times higher current density sets the output common mode about 40 mV below vcm. Two other
+   with every error of the first-stage CM loop. A diode of W 2.1 um, one finger, held the output at 0.890
+   to 0.896 V in amp_loop, and W 1.6 um held it 40 mV below vcm. The diode is W 2.6 um (see "Output
+   common mode lower in the transient than in the held phases"). Two other
    forms were tried first. An NMOS follower that was to hold the replica's drain at the output common mode
    put it at 1.27 V, because of its VGS with body effect, and the output common mode read 0.91 to 0.93 V.
    A 10 uA floor from vbp beside the replica spread the output common mode over 48 mV (0.810 V at ff_hot,
@@ -428,8 +435,9 @@ Output common mode lower in the transient than in the held phases
    amp_loop reads the output common mode at 0.856 to 0.864 V over the corners and crossings, but the
    memory bench reads it at the end of ph1 at 0.826 V at ff_hot, 0.838 V at tt and 0.849 V at ss_cold.
    The replica holds the spread over the corners to about 25 mV in the transient (84 mV with the 1/16
-   diode), while the level sits 10 to 30 mV lower than in the held phases. The cause has not been found
-   yet.
+   diode), while the level sits 10 to 30 mV lower than in the held phases. The cause of the offset has
+   not been traced. The replica diode was widened to W 2.6 um, which centres the transient level on vcm.
+   The memory bench, which prints it as amp_output_cm, reads 0.891 V (ff_cold) to 0.910 V (ss_hot).
 
 Drawn core
 ----------

@@ -6,7 +6,9 @@ concrete cases through it by reading and arithmetic, and reported only faults th
 table keeps each fault with its fix and the run that covers it. A second reading of the plan added the
 cases S1 to S4. A review of the first cut, by reading every netlist and deck and by short reruns in copies,
 added the cases D1 to D8. A review of the built front end, by reading every netlist and the timing benches
-and by reruns of the extracted sub-ADC and clock generator in copies, added the cases E1 to E5.
+and by reruns of the extracted sub-ADC and clock generator in copies, added the cases E1 to E5. The same
+review, with reruns of amp_loop at ff, 85 C, 1.62 V and of the memory bench at larger residues, added G1
+and G2.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +210,29 @@ and by reruns of the extracted sub-ADC and clock generator in copies, added the 
      - The README says that the release bars were run as a trial and that no release is cut until that row
        is met. The stale figures are mended.
      - README, sections Release and Crossings.
+   * - G1
+     - The amplifier's lowest gain at ff, 85 C, 1.62 V, inside the acceptance range, was 59.50 dB (stage 1)
+       and 59.44 dB (stage 2). The output PMOS (gm/ID 5) was 31 mV into triode at -0.6 V output, because
+       the SC CMFB reference, a 1/16 diode at another VDS, let the output common mode drift from 0.834 to
+       0.924 V over the corners (0.878 V there). A lower output common mode would part the two summing
+       nodes, which share one vcmi, and would move sub-ADC 2's thresholds by about 50 mV per 100 mV.
+     - high
+     - PMOS cascodes of L 1 um (W 200 um) add about 5 dB of first-stage gain. vbk comes from a replica of
+       the output branch (two 1/40 output PMOS on the first-stage outputs into a sink diode), which holds
+       the output common mode at vcm within 10 mV at every corner. amp_loop holds each summing node at its
+       amplifying-phase level and prints every stack device's margin. Stage 2's sub-ADC thresholds are
+       found at its real input common mode.
+     - amp_loop rows at every corner on the extraction and at ff_hot_low_supply by make crossings (62.97
+       and 63.02 dB); memory row amp_output_cm (within 15 mV of vcm); subadc rows subadc2_threshold_high
+       and subadc2_threshold_low, with their 30-sample rows at tt and ss_cold.
+   * - G2
+     - The memory rows held only at the bench's residues of +-0.45 V. With +-0.6 V, which a stage makes
+       near full scale, stage 1's memory read 0.628 mV at ss_hot on the extraction. The idle input pair's
+       gate charge follows the shared drains, which still hold the other stage's residue (about 30 fF per
+       volt), and at ss_cold the summing-node switch had not reset the node from the flip's kick when it
+       opened.
+     - high
+     - Crossed 31 fF MIM capacitors from each stage 1 summing node to the cascode source of the other side
+       cancel the drain charge, and stage 1's summing-node switches have a W 4 um PMOS.
+     - memory rows memory_stage1_full and memory_stage2_full (at most 0.5 mV at +-0.6 V) at every corner
+       on the extraction, beside the unchanged +-0.45 V rows.

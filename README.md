@@ -46,8 +46,11 @@ blocks at each corner and mismatch sample, and gives the calibrated SNDR.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the
-run of .ci/run in a fresh clone of commit 8b68279 with an empty HOME, at the five corners of the sign-off
+The amplifier, settling, memory, output common mode and sub-ADC threshold rows below are from `signoff sim
+signoff/sinpa.toml BENCH --corner C --samples 0` at commit a864c25, whose amplifier has the replica CMFB
+reference, the L 1 um PMOS cascodes and the neutralization capacitors. Every other figure is from `signoff
+run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the
+run of .ci/run in a fresh clone of commit 8b68279 with an empty HOME. Both are at the five corners of the sign-off
 configuration (tt; ss at 1.62 V, -20 C and 85 C, high resistors and capacitors; ff at 1.98 V, -20 C and
 85 C, low ones). Every bench simulates the four drawn blocks (core, bias generator, clock generator and
 both sub-ADCs) from their capacitance-only extractions. The comparator row alone is judged on the
@@ -57,15 +60,16 @@ break inside it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 |
-| differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 |
-| output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 87.5 / 86.6 | 85.0 / 84.8 | 82.0 / 81.5 | 88.0 / 86.8 | 80.9 / 80.1 |
-| stage 1 settling error (mV) | at most 1 | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 |
-| stage 1 settling error, drawn core config (mV) | at most 1 | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 |
-| stage 1 memory / stage 2 memory (mV) | at most 0.5 | 0.147 / 0.024 | 0.390 / 0.021 | 0.439 / 0.011 | 0.152 / 0.034 | 0.173 / 0.029 |
-| output CM in the memory bench (V) | | 0.877 | 0.916 | 0.897 | 0.853 | 0.832 |
-| upper / lower sub-ADC threshold (mV) | within 30 of +-150 | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -151.5 | 148.5 / -148.5 | 148.5 / -151.5 |
+| amplifier DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | at least 60 | 77.2 / 77.4 | 70.0 / 70.4 | 70.3 / 70.5 | 78.3 / 78.5 | 70.2 / 70.3 |
+| differential phase margin, stage 1 / stage 2 (deg) | at least 55 | 75.9 / 79.6 | 73.5 / 78.9 | 73.3 / 78.0 | 75.5 / 79.4 | 71.9 / 76.8 |
+| output CM phase margin, stage 1 / stage 2 (deg) | at least 45 | 102.3 / 102.3 | 94.8 / 95.1 | 96.6 / 96.0 | 105.1 / 105.2 | 101.8 / 100.5 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | at least 45 | 83.2 / 81.9 | 81.6 / 81.4 | 78.8 / 77.4 | 83.3 / 81.9 | 76.8 / 74.0 |
+| stage 1 settling error (mV) | at most 1 | 0.0019 | 0.0002 | 0.0000 | 0.0015 | 0.0631 |
+| stage 1 memory / stage 2 memory, residues +-0.45 V (mV) | at most 0.5 | 0.004 / 0.038 | 0.020 / 0.018 | 0.013 / 0.039 | 0.025 / 0.049 | 0.012 / 0.084 |
+| stage 1 memory / stage 2 memory, residues +-0.6 V (mV) | at most 0.5 | 0.004 / 0.034 | 0.032 / 0.008 | 0.023 / 0.047 | 0.032 / 0.039 | 0.027 / 0.091 |
+| output CM at the sub-ADC 2 decision, memory bench (V) | 0.885 to 0.915 | 0.902 | 0.906 | 0.910 | 0.891 | 0.902 |
+| upper / lower sub-ADC 1 threshold (mV) | within 30 of +-150 | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -151.5 | 148.5 / -148.5 | 148.5 / -151.5 |
+| upper / lower sub-ADC 2 threshold, worse of 0.885 and 0.915 V input CM (mV) | within 30 of +-150 | 157.5 / -142.5 | 157.5 / -142.5 | 154.5 / -157.5 | 154.5 / -154.5 | 145.5 / -154.5 |
 | wrong or double DAC selects, ramp and forced codes / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | lat to decision of the drawn comparator at 1 mV (ns) | at most 2.5 | 1.49 | 2.16 | 1.99 | 1.17 | 1.29 |
 | amp to valid DAC select at 1 mV (ns) | at most 3 | 0.62 | 1.68 | 1.48 | 0.18 | 0.27 |
@@ -76,11 +80,31 @@ break inside it.
 | input-referred noise (LSB rms), estimate, schematic copy (stretch) | at most 0.4 | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 |
 
 The drawn core config is signoff/sinpa_core.toml, whose settle bench is the same deck on the same four
-extractions, so both settling rows read alike. The 1 mV figures come from the subadc_timing bench, which
+extractions. It was not rerun at commit a864c25. The 1 mV figures come from the subadc_timing bench, which
 finds each comparator's own threshold by bisection and then decides 1 mV beyond it. The thresholds are
 read on a ramp with 3 mV steps, so they read in steps of 3 mV.
 
-The whole converter (adc bench), calibrated from power-up and converting a 16-step ramp, in the same run:
+amp_loop prints each stack device's smallest VDS - VDSAT over 0 and +-0.6 V of held output, with each
+summing node at its amplifying-phase level, in the same runs (mV, stage 1 / stage 2):
+
+| device | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|
+| tail source | 35 / 34 | 27 / 26 | 29 / 28 |
+| tail cascode | 87 / 77 | 44 / 34 | 23 / 13 |
+| input pair | 39 / 49 | 129 / 139 | 206 / 217 |
+| NMOS cascode | 193 / 193 | 63 / 64 | 428 / 429 |
+| PMOS cascode | 575 / 575 | 349 / 348 | 111 / 111 |
+| fixed PMOS load | 55 / 55 | 40 / 40 | 26 / 26 |
+| CM-controlled PMOS load | 43 / 43 | 39 / 39 | 46 / 46 |
+| output PMOS | 65 / 65 | -50 / -49 | 248 / 249 |
+| output sink | 472 / 472 | 416 / 416 | 401 / 401 |
+
+At ss_hot the output PMOS enters triode at +-0.6 V, and the gain there still holds 70.3 dB, because the
+L 1 um PMOS cascodes give the first stage about 5 dB more gain. The output common mode in the held phases
+of amp_loop reads 0.912 to 0.915 V.
+
+The whole converter (adc bench), calibrated from power-up and converting a 16-step ramp, in the run of
+.ci/run at commit 8b68279, before the amplifier changes of commit a864c25:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -111,7 +135,7 @@ summing nodes and an empty slot between the two outputs, and no output route run
 
 | figure | value | run |
 |---|---|---|
-| size | 234.3 x 243.8 um (57,111 um2) | signoff run signoff/sinpa_core.toml |
+| size | 239.0 x 255.9 um (61,160 um2) | make layout at commit a864c25 |
 | DRC, KLayout's PDK deck and Magic | 0 errors | signoff run signoff/sinpa_core.toml |
 | LVS in netgen | match | signoff run signoff/sinpa_core.toml |
 | wiring capacitance, sum1p / sum1n / sum2p / sum2n | 65.6 / 76.6 / 61.4 / 59.8 fF | signoff extract |
@@ -227,32 +251,33 @@ multi-finger devices, never copies made with m, which would share one draw.
 with tests/cases/crossings.toml, which adds four corners to the sign-off configuration: ss at -20 C and
 1.98 V (ss_cold_high_supply), ff at 85 C and 1.62 V (ff_hot_low_supply), ss at 27 C and 1.8 V with low
 resistors and capacitors (ss_low_passives), and ff at 27 C and 1.8 V with high ones (ff_high_passives).
-Every row held at every crossing but one: the amplifier's lowest gain at ff_hot_low_supply, 59.50 dB in
-stage 1 and 59.44 dB in stage 2, which stands in signoff/pending. Each row comes from `signoff sim
-tests/cases/crossings.toml BENCH --corner C --samples 0`, the command that `make crossings` runs: amp_loop
-(on the schematic, as the Makefile runs it) at commit b0e27d1, whose amplifier is the one of the Results;
-memory, comparator and subadc at commit 74a5740, and subadc_timing, clkgen and bias_startup with the
-clock generator of commit 8b68279 (the re-centred lead, which memory did not see yet).
+Every bench runs on the four extractions, except the comparator bench (the comparator's schematic) and
+amp_loop's first-stage CM figures (a schematic copy of the core). Every row held at every crossing in
+`make crossings` at commit a864c25:
 
 | bench, figure | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives | limit |
 |---|---|---|---|---|---|
-| amp_loop, lowest gain stage 1 / stage 2 (dB), schematic | 75.1 / 75.0 | **59.50** / **59.44** | 71.0 / 71.0 | 66.8 / 66.7 | at least 60 |
-| amp_loop, phase margin stage 1 / stage 2 (deg), schematic | 81.1 / 83.5 | 77.4 / 80.7 | 76.9 / 80.5 | 80.4 / 82.8 | at least 55 |
-| amp_loop, CM phase margin stage 1 / stage 2 (deg), schematic | 106.7 / 107.0 | 105.0 / 105.4 | 102.0 / 102.3 | 105.2 / 105.7 | at least 45 |
-| amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic | 91.1 / 90.0 | 84.0 / 83.4 | 78.5 / 78.2 | 90.4 / 89.3 | at least 45 |
-| memory, stage 1 / stage 2 (mV) | 0.132 / 0.027 | 0.257 / 0.013 | 0.158 / 0.013 | 0.125 / 0.021 | at most 0.5 |
+| amp_loop, lowest gain stage 1 / stage 2 (dB) | 81.5 / 81.7 | 62.97 / 63.02 | 77.0 / 77.2 | 70.9 / 71.1 | at least 60 |
+| amp_loop, phase margin stage 1 / stage 2 (deg) | 78.4 / 81.2 | 72.0 / 76.9 | 72.0 / 77.6 | 77.4 / 80.1 | at least 55 |
+| amp_loop, CM phase margin stage 1 / stage 2 (deg) | 104.0 / 104.1 | 102.2 / 102.0 | 97.3 / 94.2 | 102.6 / 103.1 | at least 45 |
+| amp_loop, first-stage CM margin stage 1 / stage 2 (deg), schematic copy | 86.7 / 85.4 | 79.0 / 77.9 | 75.7 / 71.9 | 85.4 / 84.4 | at least 45 |
+| settle, stage 1 settling error (mV) | 0.0043 | 0.0013 | 0.0694 | 0.0029 | at most 1 |
+| memory, stage 1 / stage 2, +-0.45 V (mV) | 0.017 / 0.037 | 0.038 / 0.049 | 0.133 / 0.117 | 0.006 / 0.024 | at most 0.5 |
+| memory, stage 1 / stage 2, +-0.6 V (mV) | 0.024 / 0.030 | 0.062 / 0.061 | 0.201 / 0.144 | 0.006 / 0.018 | at most 0.5 |
+| memory, output CM at the sub-ADC 2 decision (V) | 0.901 | 0.903 | 0.914 | 0.897 | 0.885 to 0.915 |
 | comparator, 1 mV decision delay (ns), wrong decisions, schematic | 0.60, 0 | 0.59, 0 | 0.69, 0 | 0.51, 0 | at most 1.5, 0 |
-| subadc, upper / lower threshold (mV) | 145.5 / -148.5 | 148.5 / -154.5 | 148.5 / -148.5 | 148.5 / -151.5 | within 30 mV of +-150 |
+| subadc, sub-ADC 1 upper / lower threshold (mV) | 145.5 / -148.5 | 148.5 / -154.5 | 148.5 / -148.5 | 148.5 / -151.5 | within 30 of +-150 |
+| subadc, sub-ADC 2 upper / lower threshold (mV) | 142.5 / -142.5 | 145.5 / -157.5 | 157.5 / -154.5 | 154.5 / -157.5 | within 30 of +-150 |
 | subadc, wrong or double selects, ramp / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | subadc_timing, decision delay / select delay at 1 mV (ns) | 1.66 / 0.78 | 1.38 / 0.53 | 1.81 / 1.08 | 1.26 / 0.29 | at most 2.5 / 3 |
 | clkgen, gaps 12 / 21 (ns) | 1.60 / 1.64 | 1.64 / 1.68 | 1.88 / 1.92 | 1.42 / 1.45 | 1 to 3 |
 | clkgen, leads 1 / 2 (ns) | 0.620 / 0.619 | 0.875 / 0.879 | 0.533 / 0.528 | 0.952 / 0.958 | 0.5 to 1 |
 | bias_startup, current (uA), start (us) | 18.4, 0 | 23.3, 0 | 26.4, 0 | 16.6, 0 | at least 5, at most 10 |
 
-The rows other than amp_loop's and the comparator's run on the four extractions. The early-phase leads at
-ss_low_passives (0.528 ns) and ff_high_passives (0.958 ns) are the closest to their window, because each
-early phase comes from an RC difference, which low capacitors with slow switches shorten and high ones
-with fast switches lengthen.
+The early-phase leads at ss_low_passives (0.528 ns) and ff_high_passives (0.958 ns) are the closest to
+their window, because each early phase comes from an RC difference, which low capacitors with slow
+switches shorten and high ones with fast switches lengthen. The output common mode at ss_low_passives
+(0.914 V) is 1 mV inside its band.
 
 ## Calibration against a known capacitor error
 
@@ -420,10 +445,10 @@ files gave the same database at every step.
 ## Release
 
 No release of the front end is cut yet. The specification allows no release while a binding row stands in
-signoff/pending, and the amplifier's lowest gain at ff, 85 C, 1.62 V (59.50 dB in stage 1 and 59.44 dB in
-stage 2, against at least 60 dB) lies inside its acceptance range and stands there unmet, with no attempt
-to mend it recorded yet. Until that row is met, or shown out of reach after three recorded attempts, the
-runs below are a trial of the release bars, not a release.
+signoff/pending. The amplifier's gain at ff, 85 C, 1.62 V now holds (62.97 dB in stage 1 and 63.02 dB in
+stage 2 by make crossings at commit a864c25), but the clock generator's lead under the extracted core's
+own phase loads still stands there. Until it is met, or shown out of reach after three recorded attempts,
+the runs below are a trial of the release bars, not a release.
 
 `signoff run --release` was run once on each configuration, each in a fresh clone of commit 581baa4 with
 the drawn blocks built by `make all`:
@@ -438,8 +463,8 @@ signoff/pending without judging them. At commit 581baa4 those rows were the extr
 sub-ADC's timing (drawn_blocks_timing), the gain at the ff, 85 C, 1.62 V crossing, the time of continuous
 integration and three benches' CPU budgets. Today signoff/pending holds the clock generator's lead under
 the extracted core's own phase loads (1.021 ns at ss_hot in the settle bench, against at most 1 ns), the
-crossing gain, the time of continuous integration, the benches' CPU budgets, and the parts not built yet
-(the Nyquist-mode sampler and the memory rows at full residue).
+time of continuous integration, the benches' CPU budgets, and the Nyquist-mode sampler, which is not built
+yet.
 
 ## Using the front end
 

@@ -241,20 +241,21 @@ back end (adc bench, run CI, extracted).
 ### Amplifier
 
 Loaded by its MDAC in each held phase (amp_loop), and stage 1 settling from a full-scale step at 10 MS/s
-(settle), run CI, extracted except where a row says otherwise. The gain is the lowest small-signal gain at
+(settle), run blocks, extracted except where a row says otherwise (the noise row is from run CI). The gain is the lowest small-signal gain at
 -0.6, 0 and +0.6 V differential output.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 72.1 / 72.1 | 67.1 / 67.0 | 66.2 / 66.2 | 73.2 / 73.2 | 64.3 / 64.4 | at least 60 |
-| phase margin, stage 1 / stage 2 (deg) | 76.6 / 81.6 | 73.7 / 80.4 | 73.8 / 79.9 | 76.2 / 81.4 | 73.5 / 79.7 | at least 55 |
-| output CM phase margin, stage 1 / stage 2 (deg) | 104.1 / 103.8 | 96.0 / 95.8 | 97.5 / 97.0 | 107.1 / 106.6 | 103.7 / 103.3 | at least 45 |
-| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 87.5 / 86.6 | 85.0 / 84.8 | 82.0 / 81.5 | 88.0 / 86.8 | 80.9 / 80.1 | at least 45 |
-| loop crossover, stage 1 / stage 2 (MHz) | 93.7 / 74.5 | 70.8 / 57.9 | 73.6 / 60.4 | 118.1 / 91.2 | 123.5 / 96.0 | |
-| feedback factor at 1 MHz, stage 1 / stage 2 | 0.381 / 0.311 | 0.391 / 0.324 | 0.394 / 0.329 | 0.364 / 0.291 | 0.363 / 0.294 | |
-| stage 1 settling error (mV) | 0.0001 | 0.0011 | 0.0000 | 0.0001 | 0.0585 | at most 1 |
-| memory, stage 1 / stage 2 (mV) | 0.147 / 0.024 | 0.390 / 0.021 | 0.439 / 0.011 | 0.152 / 0.034 | 0.173 / 0.029 | at most 0.5 |
-| output common mode in the memory bench (V) | 0.877 | 0.916 | 0.897 | 0.853 | 0.832 | |
+| DC gain, lowest over +-0.6 V, stage 1 / stage 2 (dB) | 77.2 / 77.4 | 70.0 / 70.4 | 70.3 / 70.5 | 78.3 / 78.5 | 70.2 / 70.3 | at least 60 |
+| phase margin, stage 1 / stage 2 (deg) | 75.9 / 79.6 | 73.5 / 78.9 | 73.3 / 78.0 | 75.5 / 79.4 | 71.9 / 76.8 | at least 55 |
+| output CM phase margin, stage 1 / stage 2 (deg) | 102.3 / 102.3 | 94.8 / 95.1 | 96.6 / 96.0 | 105.1 / 105.2 | 101.8 / 100.5 | at least 45 |
+| first-stage CM phase margin, stage 1 / stage 2 (deg), schematic copy | 83.2 / 81.9 | 81.6 / 81.4 | 78.8 / 77.4 | 83.3 / 81.9 | 76.8 / 74.0 | at least 45 |
+| loop crossover, stage 1 / stage 2 (MHz) | 86.0 / 74.3 | 64.5 / 57.8 | 67.6 / 60.2 | 108.3 / 91.0 | 113.7 / 95.9 | |
+| feedback factor at 1 MHz, stage 1 / stage 2 | 0.352 / 0.310 | 0.361 / 0.323 | 0.365 / 0.328 | 0.336 / 0.290 | 0.338 / 0.293 | |
+| stage 1 settling error (mV) | 0.0019 | 0.0002 | 0.0000 | 0.0015 | 0.0631 | at most 1 |
+| memory, stage 1 / stage 2, residues +-0.45 V (mV) | 0.004 / 0.038 | 0.020 / 0.018 | 0.013 / 0.039 | 0.025 / 0.049 | 0.012 / 0.084 | at most 0.5 |
+| memory, stage 1 / stage 2, residues +-0.6 V (mV) | 0.004 / 0.034 | 0.032 / 0.008 | 0.023 / 0.047 | 0.032 / 0.039 | 0.027 / 0.091 | at most 0.5 |
+| output common mode at the sub-ADC 2 decision, memory bench (V) | 0.902 | 0.906 | 0.910 | 0.891 | 0.902 | 0.885 to 0.915 |
 | input-referred noise (LSB rms), schematic copy | 0.252 | 0.194 | 0.242 | 0.262 | 0.314 | at most 0.4 (stretch) |
 
 The noise is an estimate from .noise in both held phases plus the sampled kT/C, because ngspice has no
@@ -276,6 +277,7 @@ dotted line is the end of amplification, 0.2 ns before ph1e falls, where the set
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | upper / lower threshold (mV) | 148.5 / -148.5 | 151.5 / -148.5 | 151.5 / -151.5 | 148.5 / -148.5 | 148.5 / -151.5 | within 30 of +-150 |
+| sub-ADC 2 upper / lower threshold, worse of 0.885 and 0.915 V input CM (mV), run blocks | 157.5 / -142.5 | 157.5 / -142.5 | 154.5 / -157.5 | 154.5 / -154.5 | 145.5 / -154.5 | within 30 of +-150 |
 | upper threshold, 30 mismatch samples (mV) | 133.5 to 169.5 | 136.5 to 169.5 | | | | within 30 of 150 |
 | lower threshold, 30 mismatch samples (mV) | -172.5 to -133.5 | -172.5 to -133.5 | | | | within 30 of -150 |
 | wrong or double DAC selects, ramp and forced codes / 1 mV decisions | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
@@ -285,7 +287,9 @@ dotted line is the end of amplification, 0.2 ns before ph1e falls, where the set
 | comparator delay at 1 mV overdrive (ns), schematic | 0.58 | 1.10 | 0.81 | 0.45 | 0.51 | at most 1.5 |
 | wrong comparator decisions, 1 to 750 mV of both signs, schematic | 0 | 0 | 0 | 0 | 0 | 0 |
 
-All from run CI, on the extracted sub-ADC except the two comparator rows. The thresholds are found on a
+All from run CI unless a row says otherwise, on the extracted sub-ADC except the two comparator rows.
+Sub-ADC 2 takes the amplifier output, whose common mode the amplifier holds within 15 mV of vcm, while
+its ladder stays at vcm, so its thresholds are found at both ends of that band. The thresholds are found on a
 slow input ramp whose fine steps are 3 mV, so they read in steps of 3 mV. Mismatch runs at tt and ss_cold
 only, with fixed seeds. A DAC select turns on only once both comparators of its stage have decided, so
 the selects of a stage are never on together and a stale code never reaches the capacitors, and a forced
@@ -350,8 +354,9 @@ about 1% from the 255 and 127 of the converter bench, and that difference has no
 
 ![Drawn core](layout.png)
 
-The drawn core (amplifier and both MDACs) measures 234.3 x 243.8 um, with 0 DRC errors in KLayout's PDK
-deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` in run CI). The
+The drawn core (amplifier and both MDACs) measures 239.0 x 255.9 um (run blocks), with 0 DRC errors in
+KLayout's PDK deck and in Magic and an LVS match in netgen (`signoff run signoff/sinpa_core.toml` in run
+CI, on the core before its longer PMOS cascodes). The
 picture shows the routing and device layers. The project README, section Drawn core, describes the
 floorplan and the extracted wiring. The bias generator (45.9 x 47.4 um), the clock generator (132.6 x
 77.9 um) and the sub-ADC (114.2 x 211.6 um) are drawn by the same code and pass the same checks in run CI.
@@ -360,7 +365,8 @@ floorplan and the extracted wiring. The bias generator (45.9 x 47.4 um), the clo
 
 | run | command | commit | figures |
 |---|---|---|---|
-| CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 8b68279 | every table of blocks, of the converter and of the model, and the model histogram (drawn by `python3 -m model.results histogram --corners ss_cold ss_hot --runs build/signoff/sinpa build/signoff/sinpa` in that clone) |
+| CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 8b68279 | every table of blocks, of the converter and of the model, except the figures that name run blocks, and the model histogram (drawn by `python3 -m model.results histogram --corners ss_cold ss_hot --runs build/signoff/sinpa build/signoff/sinpa` in that clone) |
+| blocks | `signoff sim signoff/sinpa.toml BENCH --corner C --samples 0` for amp_loop, settle, memory and subadc at each corner C, and `make layout` | a864c25 | amplifier table, sub-ADC 2 thresholds, core size |
 | loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | calibration and ramp plots (tt) |
 | plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
 | model-sweep | `make model-sweep`: the model bench at tt, nominal sample, then model/results.py at 11 input frequencies | 80e3126 | model SNDR at tt against frequency, spectrum (with the thresholds of bare schematic comparators, before the model took them from the extracted sub-ADCs) |
