@@ -318,7 +318,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core and the bias generator are the
 | A(v) and the summing-node offset of each stage | DC sweep of the held phase, output held at -0.6 to +0.6 V in 0.3 V steps by a servo on the summing nodes, with the next stage's load |
 | Cs, Cf and Cp of each stage, per side | AC at 1 MHz in the same run: Cs from the references and Cf from the output into the held summing nodes, Cp the rest of the summing node's capacitance |
 | output noise of each held phase | .noise in the same run, 10 kHz to 10 GHz, the servo open |
-| sub-ADC thresholds, both stages | a ramp of 6 mV a cycle through both threshold windows into two extracted sub-ADCs, one a stage, latched at 10 MHz |
+| sub-ADC thresholds, both stages | a bisection of six runs of three cycles (3 mV final bracket) on two extracted sub-ADCs, one a stage, latched at 10 MHz, sub-ADC 1 at 0.9 V input CM and sub-ADC 2 at the output CM of the same sample's held stage 1 |
 
 The output common mode is held by a servo on the current-source gates in these runs, because the
 switched-capacitor CMFB has no DC path in a held phase. The model has no element that depends on the
