@@ -226,6 +226,12 @@ extracted sub-ADC in every sign-off run. In the run of .ci/run that the Results 
 |---|---|---|---|
 | upper threshold (mV) | 133.5 to 169.5 (mean 151.1, sigma 9.8) | 136.5 to 169.5 (mean 152.5, sigma 9.2) | 120 to 180 |
 | lower threshold (mV) | -172.5 to -133.5 (mean -152.4, sigma 8.9) | -172.5 to -133.5 (mean -150.9, sigma 9.1) | -180 to -120 |
+| sub-ADC 2 upper threshold, worse of 0.885 and 0.915 V (mV), commit a864c25 | 127.5 to 175.5 | 130.5 to 175.5 | 120 to 180 |
+| sub-ADC 2 lower threshold, worse of 0.885 and 0.915 V (mV), commit a864c25 | -178.5 to -127.5 | -178.5 to -127.5 | -180 to -120 |
+
+The sub-ADC 2 rows come from `signoff sim signoff/sinpa.toml subadc --corner C --samples 30` at commit
+a864c25. Their worst samples keep only 1.5 mV of the window, because an input common mode 15 mV from the
+ladder's vcm moves both thresholds by about 7 mV on top of the comparators' own offsets.
 
 The LVT input and reference pairs, which the drawn comparator needs for its decision time, widened the
 threshold spread from a sigma of about 6.6 mV (standard-threshold pairs, schematic, in an earlier `make
