@@ -691,3 +691,13 @@ Model sample dominated by the threshold ramp
    (`signoff sim signoff/sinpa.toml model --corner C --samples 2 -j 1`, both ways on the same machine).
    The thresholds moved by at most 5.1 mV, within the old ramp's 6 mV step, the weights were unchanged
    and both SNDR figures moved by at most 0.03 dB.
+
+Settled-residue deck without an operating point at ff_cold
+   In the run of .ci/run at commit 2d14c2d, model_gain gave no figure at ff_cold. The settled deck's
+   initial operating point failed in dynamic gmin, true gmin and source stepping, and ngspice fell back
+   to a transient operating point, which the model refuses, because latches can be left metastable. The
+   SC CMFB gives the output common mode no DC path, so the default guess can land far from vcm (a plain
+   operating point in a copy put outp at 0.04 V). The deck now sets nodesets of 0.9 V on outp and outn,
+   as the core deck does. `signoff sim signoff/sinpa.toml model_gain --corner C --samples 0` then gave
+   0.048% (tt), 0.034% (ss_cold), 0.011% (ss_hot), 0.068% (ff_cold) and 0.068% (ff_hot), each from a
+   converged operating point.

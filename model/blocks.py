@@ -633,6 +633,10 @@ xcbackn2 backn bottomn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xbottomnn bottomn ph2e vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbottompn bottomn ph2eb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Start the operating point near vcm, because the SC CMFB leaves the output common mode without a
+* DC path, and at ff_cold every stepping method then failed from its default guess.
+.nodeset v(outp)=0.9 v(outn)=0.9
+
 * Relax reltol to 3e-4 and use KLU, as the settling bench does.
 .option reltol=3e-4 klu
 
