@@ -104,17 +104,21 @@ L 1 um PMOS cascodes give the first stage about 5 dB more gain. The output commo
 of amp_loop reads 0.912 to 0.915 V.
 
 The whole converter (adc bench), calibrated from power-up and converting a 16-step ramp, in the run of
-.ci/run at commit 8b68279, before the amplifier changes of commit a864c25:
+.ci/run in a fresh clone of commit 2d14c2d with an empty HOME, whose circuits are those of a864c25:
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | calibration cycles, logic in d_cosim | at most 64 (tt) | 52 | 52 | 52 | 52 | 52 |
-| ramp error after calibration (LSB) | at most 2 | 0.515 | 0.838 | 0.478 | 0.437 | 0.693 |
-| ramp slope (codes per volt, ideal 3413.3) | within 2% | 3402.8 | 3375.5 | 3402.2 | 3378.9 | 3397.7 |
-| W1 / W2 after calibration (back-end LSB) | within 5% of 256 / 128 | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 |
-| largest residue during calibration (V) | | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 |
-| output common mode (V) | | 0.894 | 0.923 | 0.902 | 0.880 | 0.863 |
-| power at 10 MS/s (mW) | at most 6 (tt) | 2.20 | 1.65 | 1.86 | 2.59 | 3.28 |
+| ramp error after calibration (LSB) | at most 2 | 0.797 | 0.591 | 0.459 | 0.632 | 0.503 |
+| ramp slope (codes per volt, ideal 3413.3) | within 2% | 3376.3 | 3397.8 | 3403.6 | 3400.7 | 3405.5 |
+| W1 / W2 after calibration (back-end LSB) | within 5% of 256 / 128 | 253 / 126 | 254.5 / 127 | 255 / 127 | 254.5 / 127 | 255 / 127 |
+| largest residue during calibration (V) | | 0.436 | 0.427 | 0.428 | 0.446 | 0.446 |
+| output common mode (V) | | 0.886 | 0.891 | 0.892 | 0.878 | 0.878 |
+| power at 10 MS/s (mW) | at most 6 (tt) | 2.23 | 1.71 | 1.88 | 2.63 | 3.27 |
+
+The adc bench reads the output common mode at reset release at 0.878 V at both fast corners, 7 mV
+under the band in which the memory bench's row holds it at the sub-ADC 2 decision and in which the subadc
+bench finds stage 2's thresholds. Sub-ADC 2's thresholds at 0.878 V were not measured.
 
 On the extracted core both weights are 0.4% to 1.6% below nominal, from the summing nodes' wiring, and
 calibration takes that out of the ramp.
@@ -521,17 +525,10 @@ The planted faults each turn a passing row into a failing one:
 | W2 x codes rounded half down in the calibration | tests/faults/logic_w1_round_half_down.patch | logic_bench (failures = 220 at tt) |
 | one feedback unit of MDAC1's positive side on its sampling node, core redrawn | tests/faults/mdac1_feedback_unit_on_sampling_side.patch | sndr_uncalibrated_typical, a project row of the model at tt (24.20 dB against at least 50) |
 
-The figures in brackets are the ranges over the five corners, or the one corner of the row, in the
-faults check of the run of .ci/run that the Results name. In that run the uncrossed-reference fault was
-not caught: it patched the comparator's schematic without redrawing the sub-ADC, whose extraction every
-bench now simulates, so the thresholds read +148.5 / -148.5 mV and `signoff run signoff/sinpa.toml` ended
-SIGNOFF FAIL on its faults check, the only item that failed. The fault now redraws the layout. On a
-patched and redrawn copy, `signoff sim signoff/sinpa.toml subadc --corner C --samples 0` read -145.5 to
--148.5 mV at the five corners. `signoff run signoff/sinpa.toml --only faults` on a fresh clone of commit
-e189c3b ran all six patched copies, and each failed its row at the corners above (the uncrossed reference
-at all five, -148.5 to -145.5 mV). That run was stopped while it recomputed the clean rows one at a time,
-so it gave no verdict. The clean rows passed in the run at 8b68279, and the whole of .ci/run was not
-repeated after the mend.
+The figures in brackets are the ranges over the five corners, or the one corner of the row, in earlier
+runs of the faults check (the uncrossed reference on a patched, redrawn copy at commit e189c3b). In the run
+of .ci/run at commit 2d14c2d, with the amplifier of G1 and G2, all six planted faults were caught (faults
+check PASS, 6 of 6). That run does not print each fault's figure.
 
 These are benchmarks, not timed tests. User CPU time of one run on one thread, measured while the machine
 carried four to eight other simulations, which lengthens a run by up to about twice:
@@ -556,11 +553,13 @@ merged extraction (see Drawn core) took a run at tt from 2555 to 1342 CPU second
 generator and sub-ADCs still schematics, and in the run of .ci/run, with their extractions and the new
 encoders, the same run took 1975 s. Both machines were loaded, so the two figures compare only roughly.
 
-The run of .ci/run in a fresh clone of commit 8b68279 that the Results name took 4364 s of wall time on
-8 cores with an empty HOME. `signoff run signoff/sinpa.toml` took 4244 s (3530 s of spec rows, 39 of 39
-passed, then 712 s of planted faults), and `signoff run signoff/sinpa_core.toml` took 623 s and ended
-SIGNOFF PASS. That is above the limit of 45 minutes and the aim of 30, and stands in signoff/pending. The
-adc bench's five runs (about 33 minutes each with the machine loaded), the model's 81 samples (about 90 s
-each, now with two extracted sub-ADCs in their threshold ramp) and the 65 runs of the sub-ADC's ramp set
-the length. The faults phase took 712 s, most of it the layout fault's memory runs. The
-run at commit 21d5e39 took 3081 s, before the clock generator and sub-ADCs were extracted in every bench.
+The run of .ci/run in a fresh clone of commit 2d14c2d with an empty HOME took 5752 s of wall time on
+8 cores. `signoff run signoff/sinpa.toml` took 5587 s (4212 s of spec rows, 45 of 46 passed, then 1374 s
+of planted faults, 6 of 6 caught) and ended SIGNOFF FAIL, because model_gain gave no figure at ff_cold:
+its settled deck's operating point did not converge (see the design notes), which the next commit mends
+with nodesets. model_gain then met its row at all five corners in `signoff sim`. `signoff run
+signoff/sinpa_core.toml` took 697 s and ended SIGNOFF PASS. The whole of .ci/run was not repeated after
+the mend. The time is above the limit of 45 minutes and the aim of 30, and stands in signoff/pending. It
+grew from 4364 s at commit 8b68279, because the memory bench now runs both residue sets (1160 ns instead
+of 660 ns, also in the layout fault's five runs) and the subadc bench searches stage 2's thresholds in
+each of its 65 runs, while the model's threshold bisection cut a model sample from about 90 to 58 s.

@@ -225,17 +225,17 @@ CI (extracted). The power from vdd in the next section excludes them.
 ### Converter
 
 The whole front end in transistors, from a 0.5 us supply ramp, with the logic in d_cosim and the bench
-back end (adc bench, run CI, extracted).
+back end (adc bench, run CI2, extracted).
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | calibration, clkq cycles from reset release to cal_done | 52 | 52 | 52 | 52 | 52 | at most 64 (tt) |
-| ramp error from the best-fit line (LSB) | 0.515 | 0.838 | 0.478 | 0.437 | 0.693 | at most 2 |
-| ramp slope (dout codes per volt, ideal 3413.3) | 3402.8 | 3375.5 | 3402.2 | 3378.9 | 3397.7 | within 2% |
-| W1 / W2 after calibration (back-end LSB) | 255 / 127 | 253 / 126 | 255 / 127 | 253 / 126 | 254.5 / 127 | within 5% of 256 / 128 |
-| largest residue during calibration (V) | 0.437 | 0.426 | 0.428 | 0.448 | 0.450 | |
-| output common mode at reset release (V) | 0.894 | 0.923 | 0.902 | 0.880 | 0.863 | |
-| power from vdd over the ramp (mW) | 2.20 | 1.65 | 1.86 | 2.59 | 3.28 | at most 6 (tt) |
+| ramp error from the best-fit line (LSB) | 0.797 | 0.591 | 0.459 | 0.632 | 0.503 | at most 2 |
+| ramp slope (dout codes per volt, ideal 3413.3) | 3376.3 | 3397.8 | 3403.6 | 3400.7 | 3405.5 | within 2% |
+| W1 / W2 after calibration (back-end LSB) | 253 / 126 | 254.5 / 127 | 255 / 127 | 254.5 / 127 | 255 / 127 | within 5% of 256 / 128 |
+| largest residue during calibration (V) | 0.436 | 0.427 | 0.428 | 0.446 | 0.446 | |
+| output common mode at reset release (V) | 0.886 | 0.891 | 0.892 | 0.878 | 0.878 | |
+| power from vdd over the ramp (mW) | 2.23 | 1.71 | 1.88 | 2.63 | 3.27 | at most 6 (tt) |
 
 
 ### Amplifier
@@ -366,6 +366,7 @@ floorplan and the extracted wiring. The bias generator (45.9 x 47.4 um), the clo
 | run | command | commit | figures |
 |---|---|---|---|
 | CI | `signoff run signoff/sinpa.toml` and `signoff run signoff/sinpa_core.toml` in the run of continuous integration in a fresh clone | 8b68279 | every table of blocks, of the converter and of the model, except the figures that name run blocks, and the model histogram (drawn by `python3 -m model.results histogram --corners ss_cold ss_hot --runs build/signoff/sinpa build/signoff/sinpa` in that clone) |
+| CI2 | `signoff run signoff/sinpa.toml` in the run of continuous integration in a fresh clone | 2d14c2d | converter table (its model_gain row gave no figure at ff_cold, mended in the next commit) |
 | blocks | `signoff sim signoff/sinpa.toml BENCH --corner C --samples 0` for amp_loop, settle, memory and subadc at each corner C, and `make layout` | a864c25 | amplifier table, sub-ADC 2 thresholds, core size |
 | loads | `signoff sim signoff/sinpa.toml adc --corner C --samples 0`, for each corner C, each with its own --out folder | 67a6bc9 | calibration and ramp plots (tt) |
 | plots | `make plots-amp_loop plots-settle` at CORNER=tt (`signoff sim signoff/sinpa.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`), then tools/plots.py on those runs and on the tt run of loads, and layout/picture.py | 35e1271 | loop gain and settling plots, layout picture |
