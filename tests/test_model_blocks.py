@@ -86,7 +86,7 @@ def test_stage2_searched_at_output_common_mode(tmp_path, monkeypatch):
     deck = decks["search"]
     print("search deck sources:", [line for line in deck.splitlines() if line.startswith("vin")], flush=True)
 
-    # stage 1's sub-ADC at vcm and stage 2's at the given common mode, from the lead cycle on
+    # stage 1's sub-ADC at vcm and stage 2's at the given common mode, from the first cycle on
     assert "vinp1 inp1_s 0 pwl(0 0.90000)" in deck and "vinp2 inp2_s 0 pwl(0 0.87340)" in deck
     assert "@vinp1[pwl] = [ 0 0.75000 100n 0.75000" in deck
     assert "@vinn2[pwl] = [ 0 1.02340 100n 1.02340" in deck
