@@ -118,7 +118,9 @@ The whole converter (adc bench), calibrated from power-up and converting a 16-st
 
 The adc bench reads the output common mode at reset release at 0.878 V at both fast corners, 7 mV
 under the band in which the memory bench's row holds it at the sub-ADC 2 decision and in which the subadc
-bench finds stage 2's thresholds. Sub-ADC 2's thresholds at 0.878 V were not measured.
+bench finds stage 2's thresholds. At 0.878 V, `signoff sim signoff/sinpa.toml subadc --corner C --samples 0
+--at stage2_cm=0.893` (a band of 0.878 to 0.908 V) read sub-ADC 2's thresholds at 157.5 / -157.5 mV
+(ff_cold) and 154.5 / -157.5 mV (ff_hot), nominal only.
 
 On the extracted core both weights are 0.4% to 1.6% below nominal, from the summing nodes' wiring, and
 calibration takes that out of the ramp.
