@@ -236,3 +236,9 @@ and G2.
        cancel the drain charge, and stage 1's summing-node switches have a W 4 um PMOS.
      - memory rows memory_stage1_full and memory_stage2_full (at most 0.5 mV at +-0.6 V) at every corner
        on the extraction, beside the unchanged +-0.45 V rows.
+   * - H1
+     - No document said the back end's sample must end by ph2e's fall; one ending as ph2 falls reads the
+       residues too large.
+     - medium
+     - The datasheet states it, in Ports and Clocks.
+     - adc bench, whose back end freezes before ph2e falls.

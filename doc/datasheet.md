@@ -42,7 +42,7 @@ names its run and the netlists that it simulated:
 | force1, f1p, f1m | input | stage 1 forced code from the logic, sampled at the end of ph2 |
 | force2, f2p, f2m | input | stage 2 forced code from the logic, sampled at the end of ph1 |
 | hi1, lo1, hi2, lo2 | output | comparator decisions (input above +0.15 V, above -0.15 V) |
-| resp, resn | output | amplifier output, read by the back end in ph2 |
+| resp, resn | output | amplifier output, sampled by the back end in ph2 and frozen no later than ph2e falls (see Clocks) |
 
 A forced code is +1 with fp set, -1 with fm set and 0 with neither. The converter bench drives the force
 inputs from vss to vdd and reads the decisions at half the supply.
@@ -80,6 +80,12 @@ The tail selects overlap by the gap, so the amplifier's tail source is never ope
 | ph1 (clk high) | amplifies | samples the output | pair 1 on | holds, quantizes |
 | ph2 (clk low) | samples the input | amplifies | pair 2 on | samples the output |
 
+The back end must freeze its sample no later than ph2e falls, with its bottom plates opened by ph2e as in
+the adc bench, which takes ph2, ph2b, ph2e and ph2eb from the clock generator's nets inside sinpa_frontend.
+When ph2 falls, the tail passes to pair 1 and the output moves with the residue, so a back end whose sample
+ends as ph2 falls reads the residues too large, the calibrated word's slope rises, and inputs near full
+scale clip.
+
 Drive clkq at the same frequency, 25 ns behind clk. Its rising edge then comes in the middle of ph1 and
 its falling edge in the middle of ph2, away from every edge of the clock generator, so the forced codes
 change while their sub-ADC's encoder is idle. The back-end code is latched as ph1 rises, about 20 ns
@@ -104,9 +110,10 @@ both sub-ADCs on the latch clocks and the amplifying phases (run CI, extracted).
 The early-phase lead is the RC difference of two matched taps and spreads about 1.8 to 1 over the corners, so it
 keeps only 3% to 7% from each end of its window. Mismatch can take it out of the window at the passive
 crossings (see the project README, section Drawn core). Under the extracted core's own phase loads, in
-the settle bench of the same run, ph1e falls 0.586 ns (ff_cold) to 1.021 ns (ss_hot) before ph1, so the
-lead leaves its window at ss_hot by 21 ps there. The slowest phase edges at ss exceed the 0.3 ns that
-the clkgen bench's own error count allows. Both stand open in signoff/pending.
+the settle bench of the same run, ph1e falls 0.586 ns (ff_cold) to 1.021 ns (ss_hot) before ph1, so lead 1
+leaves its window at ss_hot by 21 ps there, and lead 2 leaves it at ss_hot as well. The slowest phase
+edges at ss exceed the 0.3 ns that the clkgen bench's own error count allows. Both stand open in
+signoff/pending.
 
 ## Power-up and reset
 
